@@ -1,0 +1,313 @@
+#------------------------------------------------------------------------------
+# sky130.py            laygo2 technology set-up for SKY130 hd rows
+#------------------------------------------------------------------------------
+
+import numpy as np
+
+import laygo2.object.database as database
+import laygo2.object.grid as grid
+import laygo2.object.template as template
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+import laygo2.util.transform as transform
+
+#------------------------------------------------------------------------------
+# Layers and units
+#------------------------------------------------------------------------------
+
+# laygo2 coordinates are integers in nm, as is the GDS database unit.
+NM = 1
+
+LAYERS = {
+    ("nwell", "drawing"):        (64, 20),
+    ("nwell", "label"):          (64, 5),
+    ("pwell", "label"):          (64, 59),
+    ("diff", "drawing"):         (65, 20),
+    ("tap", "drawing"):          (65, 44),
+    ("poly", "drawing"):         (66, 20),
+    ("licon1", "drawing"):       (66, 44),
+    ("npc", "drawing"):          (95, 20),
+    ("nsdm", "drawing"):         (93, 44),
+    ("psdm", "drawing"):         (94, 20),
+    ("hvtp", "drawing"):         (78, 44),
+    ("li1", "drawing"):          (67, 20),
+    ("li1", "pin"):              (67, 16),
+    ("li1", "label"):            (67, 5),
+    ("mcon", "drawing"):         (67, 44),
+    ("met1", "drawing"):         (68, 20),
+    ("met1", "pin"):             (68, 16),
+    ("met1", "label"):           (68, 5),
+    ("via", "drawing"):          (68, 44),
+    ("met2", "drawing"):         (69, 20),
+    ("met2", "pin"):             (69, 16),
+    ("met2", "label"):           (69, 5),
+    ("areaid_diode", "drawing"): (81, 23),
+    ("areaid_sc", "drawing"):    (81, 4),
+    ("prBoundary", "drawing"):   (236, 0),
+}
+
+#------------------------------------------------------------------------------
+# Rules used by the templates (nm)
+#------------------------------------------------------------------------------
+
+SITE_WIDTH        = 460
+ROW_HEIGHT        = 2720
+RAIL_WIDTH        = 480
+LI_RAIL_WIDTH     = 170
+CONTACT           = 170     # licon1 and mcon square
+CONTACT_SPACE     = 170     # licon1 to licon1
+MCON_SPACE        = 190
+VIA               = 150
+LICON_DIFF_ENC    = 40
+LICON_DIFF_END    = 60      # licon.5c, along the contact column
+LICON_TAP_END     = 120     # licon.7, tap as wide as the contact
+LICON_GATE_SPACE  = 55
+LI_LICON_END      = 80
+POLY_ENDCAP       = 130
+GATE_LENGTH       = 150
+POLY_LICON_ENC    = 50
+POLY_LICON_END    = 80
+NPC_LICON_ENC     = 100
+MET1_MCON_ENC     = 30
+MET1_MCON_END     = 60
+MET1_VIA_ENC      = 55
+MET1_VIA_END      = 85
+MET2_VIA_ENC      = 55
+MET2_VIA_END      = 85
+MET1_WIDTH        = 140
+MET2_WIDTH        = 140
+IMPLANT_ENC       = 125
+NWELL_DIFF_ENC    = 180
+NWELL_SPACE       = 1270
+NWELL_WIDTH       = 840
+NDIFF_NWELL_SPACE = 340
+DIFF_SPACE        = 270
+TAP_WIDTH         = 170
+
+#------------------------------------------------------------------------------
+# Grids
+#------------------------------------------------------------------------------
+
+
+def placement_grid():
+    """unithd sites: 0.46 um columns, 2.72 um rows."""
+    columns = grid.OneDimGrid(name="site_x", scope=[0, SITE_WIDTH], elements=[0])
+    rows = grid.OneDimGrid(name="site_y", scope=[0, ROW_HEIGHT], elements=[0])
+    return grid.PlacementGrid(name="unithd", vgrid=columns, hgrid=rows)
+
+
+def routing_grid(name, vertical_layer, horizontal_layer, vertical_width, horizontal_width, vias):
+    """Tracks of the hd router: vertical every 0.46 um from 0.23, horizontal every 0.34 um from 0.17."""
+    columns = grid.OneDimGrid(name=name + "_x", scope=[0, SITE_WIDTH], elements=[SITE_WIDTH // 2])
+    rows = grid.OneDimGrid(name=name + "_y", scope=[0, 340], elements=[170])
+    mapping = grid.CircularMapping
+    return grid.RoutingGrid(
+        name=name, vgrid=columns, hgrid=rows,
+        vwidth=mapping([vertical_width]), hwidth=mapping([horizontal_width]),
+        vextension=mapping([0]), hextension=mapping([0]),
+        vlayer=mapping([[vertical_layer, "drawing"]], dtype=object),
+        hlayer=mapping([[horizontal_layer, "drawing"]], dtype=object),
+        pin_vlayer=mapping([[vertical_layer, "pin"]], dtype=object),
+        pin_hlayer=mapping([[horizontal_layer, "pin"]], dtype=object),
+        viamap=grid.CircularMappingArray(elements=np.array([[vias]]), dtype=object),
+        primary_grid="horizontal",
+    )
+
+
+def track_x(column):
+    """Centre of vertical track number column."""
+    return SITE_WIDTH // 2 + SITE_WIDTH * column
+
+
+def track_y(row):
+    """Centre of horizontal met1 track number row."""
+    return 170 + 340 * row
+
+#------------------------------------------------------------------------------
+# Template helpers
+#------------------------------------------------------------------------------
+
+
+def box(x0, y0, x1, y1, layer, purpose="drawing", netname=None):
+    return Rect(xy=[[int(round(x0)), int(round(y0))], [int(round(x1)), int(round(y1))]], layer=[layer, purpose], netname=netname)
+
+
+def snap(value, grid=5):
+    """Round down to the 5 nm manufacturing grid."""
+    return int(value) // grid * grid
+
+
+def contact_count(length, end):
+    """Contacts of 0.17 um at 0.34 um pitch that fit in length with end clearance at both ends."""
+    return max(0, (length - 2 * end + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE))
+
+
+def contact_column(x0, y0, y1, end, cut, layer, most=None):
+    """A centred column of square cuts between y0 and y1, at most `most` of them."""
+    count = min(contact_count(y1 - y0, end), most or 99)
+    if count < 1:
+        raise ValueError(f"no {layer} fits between y = {y0} and {y1} nm")
+    span = count * cut + (count - 1) * CONTACT_SPACE
+    start = snap((y0 + y1 - span) / 2)
+    return [box(x0, start + k * (cut + CONTACT_SPACE), x0 + cut, start + k * (cut + CONTACT_SPACE) + cut, layer) for k in range(count)]
+
+
+def user_template(name, build):
+    """A laygo2 template whose elements, pins and box come from build(params)."""
+
+    def bbox(params):
+        return build(params)[2]
+
+    def pins(params):
+        return build(params)[1]
+
+    def generate(name=None, shape=None, pitch=np.array([0, 0]), transform="R0", params=None):
+        elements, pins_found, outline = build(params)
+        return VirtualInstance(name=name, libname="aqs_templates", cellname=build.__name__, xy=np.array([0, 0]),
+                               native_elements={f"e{k}": element for k, element in enumerate(elements)},
+                               shape=shape, pitch=pitch, unit_size=outline[1] - outline[0],
+                               pins=pins_found, transform=transform, params=params)
+
+    return template.UserDefinedTemplate(name=name, bbox_func=bbox, pins_func=pins, generate_func=generate)
+
+
+def pin(x0, y0, x1, y1, layer, netname):
+    return Pin(xy=[[int(x0), int(y0)], [int(x1), int(y1)]], layer=[layer, "drawing"], netname=netname)
+
+#------------------------------------------------------------------------------
+# Device templates
+#------------------------------------------------------------------------------
+
+
+def mos(params):
+    """One finger: source contacts, gate, drain contacts, on a diffusion of width w from y = 0."""
+    width = params["w"]
+    diff_length = 2 * (LICON_DIFF_ENC + CONTACT + LICON_GATE_SPACE) + GATE_LENGTH
+    gate_x = LICON_DIFF_ENC + CONTACT + LICON_GATE_SPACE
+    drain_x = gate_x + GATE_LENGTH + LICON_GATE_SPACE
+    elements = [box(0, 0, diff_length, width, "diff"),
+                box(gate_x, -POLY_ENDCAP, gate_x + GATE_LENGTH, width + POLY_ENDCAP, "poly")]
+    pins_found = {}
+    for terminal, x in (("S", LICON_DIFF_ENC), ("D", drain_x)):
+        cuts = contact_column(x, 0, width, LICON_DIFF_END, CONTACT, "licon1", params.get("cuts"))
+        elements += cuts
+        low, high = cuts[0].xy[0][1] - LI_LICON_END, cuts[-1].xy[1][1] + LI_LICON_END
+        elements.append(box(x, low, x + CONTACT, high, "li1"))
+        pins_found[terminal] = pin(x, low, x + CONTACT, high, "li1", terminal)
+    pins_found["G"] = pin(gate_x, -POLY_ENDCAP, gate_x + GATE_LENGTH, width + POLY_ENDCAP, "poly", "G")
+    return elements, pins_found, np.array([[0, 0], [diff_length, width]])
+
+
+def polycon(params):
+    """Poly contact centred at the origin, with its npc and an li1 landing."""
+    half = CONTACT // 2
+    elements = [box(-half, -half, half, half, "licon1"),
+                box(-half - POLY_LICON_ENC, -half - POLY_LICON_END, half + POLY_LICON_ENC, half + POLY_LICON_END, "poly"),
+                box(-half - NPC_LICON_ENC, -half - NPC_LICON_ENC, half + NPC_LICON_ENC, half + NPC_LICON_ENC, "npc"),
+                box(-half, -half - LI_LICON_END, half, half + LI_LICON_END, "li1")]
+    pins_found = {"G": pin(-half, -half - LI_LICON_END, half, half + LI_LICON_END, "li1", "G")}
+    return elements, pins_found, np.array([[-half - NPC_LICON_ENC] * 2, [half + NPC_LICON_ENC] * 2])
+
+
+def tap(params):
+    """A tap column of width 0.17 um and height h, contacted to li1."""
+    height = params["h"]
+    elements = [box(0, 0, TAP_WIDTH, height, "tap")]
+    cuts = contact_column(0, 0, height, LICON_TAP_END, CONTACT, "licon1")
+    elements += cuts
+    low, high = cuts[0].xy[0][1] - LI_LICON_END, cuts[-1].xy[1][1] + LI_LICON_END
+    elements.append(box(0, low, TAP_WIDTH, high, "li1"))
+    return elements, {"T": pin(0, low, TAP_WIDTH, high, "li1", "T")}, np.array([[0, 0], [TAP_WIDTH, height]])
+
+
+def pdiode(params):
+    """p+ diffusion diode of w x h under areaid.diode, contacted in columns."""
+    width, height = params["w"], params["h"]
+    elements = [box(0, 0, width, height, "diff"), box(0, 0, width, height, "areaid_diode")]
+    columns = contact_count(width, LICON_DIFF_ENC)
+    if columns < 1:
+        raise ValueError(f"a diode {width} nm wide holds no contact")
+    span = columns * CONTACT + (columns - 1) * CONTACT_SPACE
+    for k in range(columns):
+        x = snap((width - span) / 2) + k * (CONTACT + CONTACT_SPACE)
+        elements += contact_column(x, 0, height, LICON_DIFF_END, CONTACT, "licon1")
+    cuts = [element for element in elements if element.layer[0] == "licon1"]
+    low = min(cut.xy[0][1] for cut in cuts) - LI_LICON_END
+    high = max(cut.xy[1][1] for cut in cuts) + LI_LICON_END
+    left = snap((width - span) / 2)
+    right = left + span
+    elements.append(box(left, low, right, high, "li1"))
+    return elements, {"A": pin(left, low, right, high, "li1", "A")}, np.array([[0, 0], [width, height]])
+
+
+def mcon(params):
+    """li1 to met1 cut centred at the origin, with its li1 landing; met1 reaches further along x (or y)."""
+    half = CONTACT // 2
+    along, across = (MET1_MCON_ENC, MET1_MCON_END) if params.get("vertical") else (MET1_MCON_END, MET1_MCON_ENC)
+    elements = [box(-half, -half, half, half, "mcon"),
+                box(-half, -half, half, half, "li1"),
+                box(-half - along, -half - across, half + along, half + across, "met1")]
+    return elements, {}, np.array([[-half, -half], [half, half]])
+
+
+def via(params):
+    """met1 to met2 cut centred at the origin; met1 reaches along x, met2 along y."""
+    half = VIA // 2
+    elements = [box(-half, -half, half, half, "via"),
+                box(-half - MET1_VIA_END, -half - MET1_VIA_ENC, half + MET1_VIA_END, half + MET1_VIA_ENC, "met1"),
+                box(-half - MET2_VIA_ENC, -half - MET2_VIA_END, half + MET2_VIA_ENC, half + MET2_VIA_END, "met2")]
+    return elements, {}, np.array([[-half, -half], [half, half]])
+
+
+def templates():
+    library = database.TemplateLibrary(name="aqs_templates")
+    for build in (mos, polycon, tap, pdiode, mcon, via):
+        library.append(user_template(build.__name__, build))
+    return library
+
+
+def grids():
+    library = database.GridLibrary(name="aqs_grids")
+    library.append(placement_grid())
+    library.append(routing_grid("routing_12", "met2", "met1", MET2_WIDTH, MET1_WIDTH, templates()["via"]))
+    return library
+
+#------------------------------------------------------------------------------
+# GDS export
+#------------------------------------------------------------------------------
+
+
+def flat_shapes(design):
+    """(layer, purpose, box, netname) of every Rect and Pin, with virtual instances flattened."""
+    shapes = []
+    for element in design.elements.values():
+        if isinstance(element, VirtualInstance):
+            matrix = transform.Mt(element.transform).T
+            for native in element.native_elements.values():
+                if isinstance(native, Rect):
+                    corners = element.xy + np.dot(native.xy, matrix)
+                    shapes.append((*native.layer, np.sort(corners, axis=0), None))
+        elif isinstance(element, Pin):
+            shapes.append((element.layer[0], "pin", np.sort(element.xy, axis=0), element.netname))
+        elif isinstance(element, Rect):
+            shapes.append((*element.layer, np.sort(element.xy, axis=0), None))
+    return shapes
+
+
+def export_gds(design, path, labels=()):
+    """Write the design as one flat GDS cell; labels are (layer, purpose, text, x, y)."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(design.name)
+    for layer, purpose, corners, netname in flat_shapes(design):
+        number = LAYERS[(layer, purpose)]
+        (x0, y0), (x1, y1) = corners.tolist()
+        cell.shapes(layout.layer(*number)).insert(db.Box(x0, y0, x1, y1))
+        if netname and purpose == "pin":
+            cell.shapes(layout.layer(*LAYERS[(layer, "drawing")])).insert(db.Box(x0, y0, x1, y1))
+            cell.shapes(layout.layer(*LAYERS[(layer, "label")])).insert(db.Text(netname, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
+    for layer, purpose, text, x, y in labels:
+        cell.shapes(layout.layer(*LAYERS[(layer, purpose)])).insert(db.Text(text, db.Trans(x, y)))
+    layout.write(str(path))
+    return path
