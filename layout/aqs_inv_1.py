@@ -143,6 +143,11 @@ def build(schematic):
     wire(clock_n - 160, centre_x(source), TRACK_DN)
     design.append(sky130.pin(clock_n - 70, MET2_PIN_Y[0], clock_n + 70, MET2_PIN_Y[1], "met2", "ACLKN"))
 
+    # implant bands along the rails, as in the kit's cells, so that any
+    # neighbour's bands run on without a gap
+    design.append(box(0, -190, width, 190, "nsdm"))
+    design.append(box(0, 2530, width, 2910, "psdm"))
+
     # outline
     design.append(box(0, 0, width, sky130.ROW_HEIGHT, "prBoundary"))
     design.append(box(0, 0, width, sky130.ROW_HEIGHT, "areaid_sc"))

@@ -25,8 +25,13 @@ WELL_OVERHANG   = 190
 
 # end segment, from the cell edge
 SEGMENT_TAP_X   = 145
-SEGMENT_TAP_Y   = (1485, 2405)
+SEGMENT_TAP_Y   = (1525, 2400)
 SEGMENT_NSDM_X  = 450
+
+# Implants at the cell edge follow the kit's tap cell, which abuts every kit
+# cell and itself without nsdm.1 or psdm.1 faults.
+SEGMENT_NSDM_Y  = (1395, 2530)
+EDGE_PSDM_Y     = ((190, 975), (2530, 2910))
 PFET_X          = 585
 PFET_Y          = 1485
 HVTP_Y          = (1250, 2720)
@@ -100,7 +105,8 @@ def end_segment(params):
     elements = [box(-WELL_OVERHANG, SEGMENT_BOTTOM, well_right, SEGMENT_TOP, "nwell"),
                 box(0, HVTP_Y[0], well_right, HVTP_Y[1], "hvtp"),
                 box(SEGMENT_NSDM_X, PSDM_Y[0], well_right, PSDM_Y[1], "psdm"),
-                box(0, SEGMENT_TAP_Y[0] - sky130.IMPLANT_ENC, SEGMENT_NSDM_X, SEGMENT_TAP_Y[1] + sky130.IMPLANT_ENC, "nsdm")]
+                box(0, SEGMENT_NSDM_Y[0], SEGMENT_NSDM_X, SEGMENT_NSDM_Y[1], "nsdm")]
+    elements += [box(0, low, SEGMENT_NSDM_X, high, "psdm") for low, high in EDGE_PSDM_Y]
 
     ntap = templates["tap"].generate(params={"h": SEGMENT_TAP_Y[1] - SEGMENT_TAP_Y[0]})
     elements += shifted(ntap, SEGMENT_TAP_X, SEGMENT_TAP_Y[0])

@@ -50,7 +50,7 @@ def at(point):
     return f"({um(point.x)}, {um(point.y)})"
 
 
-def span(box):
+def extent(box):
     return f"({um(box.left)}, {um(box.bottom)}; {um(box.right)}, {um(box.top)})"
 
 
@@ -104,6 +104,8 @@ def read_layout(path, cell=None):
             head = stream.read(4)
     except OSError as error:
         raise LefError(f"cannot read the GDS {path}: {error.strerror}") from None
+    # KLayout picks the format from the content and reads an OASIS file named .gds
+    # without complaint, so anything that does not start as GDS is refused here.
     if head != GDS_HEADER:
         raise LefError(f"{path} is not a GDS file (it does not start with a HEADER record)")
 
@@ -143,6 +145,7 @@ class Drawing:
             index = self.layout.find_layer(*layer)
             if index is None:
                 continue
+            # Labels count in the top cell only, as sign-off reads them.
             for shape in self.top.shapes(index).each(db.Shapes.STexts):
                 text = shape.text.transformed(self.scale)
                 found.append((text.string.strip(), text.trans.disp))
@@ -155,7 +158,7 @@ def cell_box(drawing):
         raise LefError(f"the layout has no prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]})")
     polygons = list(region.each())
     if len(polygons) != 1 or not polygons[0].is_box():
-        raise LefError(f"the prBoundary is not one rectangle (it spans {span(region.bbox())})")
+        raise LefError(f"the prBoundary is not one rectangle (it spans {extent(region.bbox())})")
 
     box = region.bbox()
     if box.left != 0 or box.bottom != 0:
@@ -174,7 +177,8 @@ def rectangles(region, layer):
     for polygon in region.each():
         for edge in polygon.each_edge():
             if edge.dx() and edge.dy():
-                raise LefError(f"the {layer} shape at {span(polygon.bbox())} has an edge that is neither horizontal nor vertical")
+                raise LefError(f"the {layer} shape at {extent(polygon.bbox())} has an edge "
+                               "that is neither horizontal nor vertical")
             if edge.dx() == 0 and edge.dy():
                 edges.append((edge.x1, min(edge.y1, edge.y2), max(edge.y1, edge.y2)))
 
@@ -229,10 +233,12 @@ def pin_shapes(drawing, ports, cell, box):
 
         for polygon, names in owners.items():
             if len(names) > 1:
-                raise LefError(f"the {layer} shape at {span(polygon.bbox())} holds labels of {' and '.join(sorted(names))}")
+                raise LefError(f"the {layer} shape at {extent(polygon.bbox())} "
+                               f"holds labels of {' and '.join(sorted(names))}")
             port = next(iter(names))
             pins[port].setdefault(layer, db.Region()).insert(polygon)
 
+    # Well labels of a port that is labelled on metal add no PIN shapes.
     nwell = drawing.region(NWELL)
     for text, point in labelled(drawing.texts(NWELL_TEXTS), ports, cell, "nwell"):
         if text in on_metal:
@@ -243,6 +249,7 @@ def pin_shapes(drawing, ports, cell, box):
         for polygon in polygons:
             pins[text].setdefault("nwell", db.Region()).insert(polygon)
 
+    # The substrate has no drawn shape, so its PIN covers the whole cell box.
     for text, point in labelled(drawing.texts(PWELL_TEXTS), ports, cell, "pwell"):
         if text not in on_metal:
             pins[text]["pwell"] = db.Region(box)
@@ -312,7 +319,10 @@ def abstract(gds, schematic, cell=None):
 
 def write_lef(gds, schematic, output, cell=None):
     text = abstract(gds, schematic, cell)
-    Path(output).write_text(text, newline="\n")
+    try:
+        Path(output).write_text(text, newline="\n")
+    except OSError as error:
+        raise LefError(f"cannot write {output}: {error.strerror}") from None
     return text
 
 
