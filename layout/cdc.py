@@ -76,6 +76,10 @@ def read_sizes(path):
     return devices
 
 
+# LVS compares sizes within 1%; a drawn diode stays within half of that.
+SIZE_TOLERANCE = 0.005
+
+
 def diode_shape(area, perim):
     """Width and height (nm, width >= height) of a rectangle of this area (um2) and perimeter (um)."""
     half = perim / 2
@@ -84,7 +88,13 @@ def diode_shape(area, perim):
         raise ValueError(f"no rectangle has area {area} and perimeter {perim}")
     width = (half + math.sqrt(root)) / 2
     height = area / width
-    return round(width * 1000 / 5) * 5, round(height * 1000 / 5) * 5
+    shape = round(width * 1000 / 5) * 5, round(height * 1000 / 5) * 5
+    drawn_area = shape[0] * shape[1] / 1e6
+    drawn_perim = 2 * (shape[0] + shape[1]) / 1000
+    if abs(drawn_area - area) > SIZE_TOLERANCE * area or abs(drawn_perim - perim) > SIZE_TOLERANCE * perim:
+        raise ValueError(f"area {area} and perimeter {perim} give no rectangle on the 5 nm grid: "
+                         f"{shape[0]} x {shape[1]} nm is {drawn_area:.5g} um2 and {drawn_perim:.5g} um")
+    return shape
 
 
 def nm(value_um):
