@@ -2,7 +2,9 @@
 # Makefile             Views of the AqsCMOS library from source
 #------------------------------------------------------------------------------
 
-PYTHON  ?= .venv/bin/python
+VENV    := .venv
+PYTHON  ?= $(VENV)/bin/python
+PACKAGES = $(VENV)/installed
 SIGNOFF ?= signoff
 CONFIG  := signoff/aqs.toml
 
@@ -14,10 +16,16 @@ LEF     := $(CELLS:%=build/lef/%.lef)
 
 all: gds lef
 
+# Python packages of the layout generators and tests
+$(PACKAGES): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 gds: $(GDS)
 lef: $(LEF)
 
-build/gds/%.gds: layout/%.py layout/sky130.py layout/cdc.py cells/%.spice
+build/gds/%.gds: layout/%.py layout/sky130.py layout/cdc.py cells/%.spice $(PACKAGES)
 	$(PYTHON) layout/$*.py --schematic cells/$*.spice -o $@
 
 build/lef/%.lef: build/gds/%.gds cells/%.spice layout/lefout.py
@@ -30,7 +38,7 @@ views: all
 
 test: all pytest signoff
 
-pytest:
+pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -28,6 +28,7 @@ MET2_PIN_Y = (350, 2370)
 
 # centre to centre, a via's met1 to an mcon landing on the next track
 CLEAR_OF_LANDING = 445
+NSDM_SPACE       = 380
 
 
 def placed(template, params, x, y, mirror=False):
@@ -55,6 +56,7 @@ def build(schematic):
     # sizes
     pull_up = [cdc.nm(sizes[name]["w"]) for name in ("XMP0", "XMP1")]
     pull_down = cdc.nm(sizes["XMN"]["w"])
+    pull_down_length = cdc.nm(sizes["XMN"]["l"])
     diodes = [cdc.diode_shape(sizes[name]["area"], sizes[name]["perim"]) for name in ("XD1", "XD2")]
     cuts = [2 if width > 950 else None for width in pull_up]
 
@@ -70,11 +72,13 @@ def build(schematic):
     left = placed(library["end_segment"], {"w": pull_up[0], "cuts": cuts[0]}, 0, 0)
     right = placed(library["end_segment"], {"w": pull_up[1], "cuts": cuts[1]}, width, 0, mirror=True)
     islands = [placed(library["island"], {"w": w, "h": h}, x, 0) for (w, h), x in zip(diodes, island_x)]
-    nfet_x = island_x[1] - 1150
-    nfet = placed(library["mos"], {"w": pull_down}, nfet_x, cdc.NFET_Y)
+    # The pull-down keeps nsdm.1 from the nsdm of D2's cathode tap.
+    nfet = placed(library["mos"], {"w": pull_down, "l": pull_down_length}, 0, cdc.NFET_Y)
+    nfet_length = nfet.bbox[1][0] - nfet.bbox[0][0]
+    nfet_x = island_x[1] + cdc.ISLAND_TAP_X - sky130.IMPLANT_ENC - NSDM_SPACE - sky130.IMPLANT_ENC - nfet_length - 20
+    nfet.xy = np.array([nfet_x, cdc.NFET_Y])
     for instance in (left, right, *islands, nfet):
         design.append(instance)
-    nfet_length = nfet.bbox[1][0] - nfet.bbox[0][0]
     design.append(box(nfet_x - sky130.IMPLANT_ENC, cdc.NFET_Y - sky130.IMPLANT_ENC,
                       nfet_x + nfet_length + sky130.IMPLANT_ENC, cdc.NFET_Y + pull_down + sky130.IMPLANT_ENC, "nsdm"))
 

@@ -179,13 +179,13 @@ def pin(x0, y0, x1, y1, layer, netname):
 
 
 def mos(params):
-    """One finger: source contacts, gate, drain contacts, on a diffusion of width w from y = 0."""
-    width = params["w"]
-    diff_length = 2 * (LICON_DIFF_ENC + CONTACT + LICON_GATE_SPACE) + GATE_LENGTH
+    """One finger of width w and length l: source contacts, gate, drain contacts, diffusion from y = 0."""
+    width, length = params["w"], params.get("l") or GATE_LENGTH
+    diff_length = 2 * (LICON_DIFF_ENC + CONTACT + LICON_GATE_SPACE) + length
     gate_x = LICON_DIFF_ENC + CONTACT + LICON_GATE_SPACE
-    drain_x = gate_x + GATE_LENGTH + LICON_GATE_SPACE
+    drain_x = gate_x + length + LICON_GATE_SPACE
     elements = [box(0, 0, diff_length, width, "diff"),
-                box(gate_x, -POLY_ENDCAP, gate_x + GATE_LENGTH, width + POLY_ENDCAP, "poly")]
+                box(gate_x, -POLY_ENDCAP, gate_x + length, width + POLY_ENDCAP, "poly")]
     pins_found = {}
     for terminal, x in (("S", LICON_DIFF_ENC), ("D", drain_x)):
         cuts = contact_column(x, 0, width, LICON_DIFF_END, CONTACT, "licon1", params.get("cuts"))
@@ -193,7 +193,7 @@ def mos(params):
         low, high = cuts[0].xy[0][1] - LI_LICON_END, cuts[-1].xy[1][1] + LI_LICON_END
         elements.append(box(x, low, x + CONTACT, high, "li1"))
         pins_found[terminal] = pin(x, low, x + CONTACT, high, "li1", terminal)
-    pins_found["G"] = pin(gate_x, -POLY_ENDCAP, gate_x + GATE_LENGTH, width + POLY_ENDCAP, "poly", "G")
+    pins_found["G"] = pin(gate_x, -POLY_ENDCAP, gate_x + length, width + POLY_ENDCAP, "poly", "G")
     return elements, pins_found, np.array([[0, 0], [diff_length, width]])
 
 

@@ -1,0 +1,172 @@
+#------------------------------------------------------------------------------
+# test_transfer.py     Tests of the transfer bench and the swing choice
+#------------------------------------------------------------------------------
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+import benchlib
+import transfer
+
+ROOT = Path(__file__).resolve().parents[2]
+
+FIGURES = ["y_at_0", "y_at_half", "y_at_vdd", "gain_max", "chain_low_v", "chain_high_v",
+           "low_v", "high_v", "low_share", "high_share", "margin_mv", "y_at_low_v", "y_at_high_v"]
+
+
+#------------------------------------------------------------------------------
+# Margin limit
+#------------------------------------------------------------------------------
+
+def test_pair_just_inside_the_margin_meets():
+    swing = transfer.choose_swing([0.0, 0.4, 0.6, 1.0], [1.0, 0.651, 0.349, 0.0])
+    assert (swing.low, swing.high, swing.meets) == (0.4, 0.6, True)
+    assert swing.margin == pytest.approx(0.051)
+
+
+@pytest.mark.parametrize("vout", [
+    [1.0, 0.649, 0.349, 0.0],
+    [1.0, 0.651, 0.351, 0.0],
+    [1.0, 0.649, 0.351, 0.0],
+])
+def test_pair_just_past_the_margin_does_not_meet(vout):
+    swing = transfer.choose_swing([0.0, 0.4, 0.6, 1.0], vout)
+    assert (swing.low, swing.high, swing.meets) == (0.4, 0.6, False)
+    assert swing.margin == pytest.approx(0.049)
+
+
+def test_margin_is_a_parameter():
+    vin, vout = [0.0, 0.4, 0.6, 1.0], [1.0, 0.651, 0.349, 0.0]
+    assert transfer.choose_swing(vin, vout, margin=0.05).meets
+    assert not transfer.choose_swing(vin, vout, margin=0.052).meets
+
+
+#------------------------------------------------------------------------------
+# Choice among candidates
+#------------------------------------------------------------------------------
+
+def test_widest_pair_wins_when_found_first():
+    # (0.1, 0.7) and (0.8, 0.9) both meet with 100 mV.
+    swing = transfer.choose_swing([0.1, 0.7, 0.8, 0.9], [0.8, 0.0, 1.0, 0.7])
+    assert (swing.low, swing.high) == (0.1, 0.7)
+
+
+def test_widest_pair_wins_when_found_last():
+    # (0.1, 0.2) and (0.3, 0.9) both meet with 100 mV.
+    swing = transfer.choose_swing([0.1, 0.2, 0.3, 0.9], [0.3, 0.0, 1.0, 0.2])
+    assert (swing.low, swing.high) == (0.3, 0.9)
+
+
+def test_widest_pair_of_a_monotonic_curve():
+    # (0.2, 0.7) meets with 100 mV and (0.45, 0.55) with 100 mV.
+    swing = transfer.choose_swing([0.0, 0.2, 0.45, 0.55, 0.7, 1.0], [1.0, 0.8, 0.65, 0.35, 0.1, 0.0])
+    assert (swing.low, swing.high, swing.meets) == (0.2, 0.7, True)
+
+
+@pytest.mark.parametrize("vout, expected", [
+    ([0.3, 0.0, 0.6, 0.1], (0.3, 0.4, 0.2)),
+    ([0.4, -0.1, 0.5, 0.2], (0.1, 0.2, 0.2)),
+])
+def test_equal_widths_go_to_the_larger_margin(vout, expected):
+    swing = transfer.choose_swing([0.1, 0.2, 0.3, 0.4], vout)
+    assert (swing.low, swing.high) == expected[:2]
+    assert swing.margin == pytest.approx(expected[2])
+
+
+@pytest.mark.parametrize("vout, expected", [
+    ([0.23, 0.07, 0.44, 0.26], (0.3, 0.4, 0.04)),
+    ([0.24, 0.06, 0.43, 0.27], (0.1, 0.2, 0.04)),
+])
+def test_best_margin_wins_when_none_meets(vout, expected):
+    swing = transfer.choose_swing([0.1, 0.2, 0.3, 0.4], vout)
+    assert not swing.meets
+    assert (swing.low, swing.high) == expected[:2]
+    assert swing.margin == pytest.approx(expected[2])
+
+
+#------------------------------------------------------------------------------
+# Curve helpers
+#------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vout, expected", [
+    ([1.0, 0.0, -0.2, -0.3], 10.0),
+    ([1.0, 0.9, 0.7, -0.3], 10.0),
+])
+def test_largest_gain_in_either_place(vout, expected):
+    assert transfer.largest_gain([0.0, 0.1, 0.2, 0.3], vout) == pytest.approx(expected)
+
+
+def test_value_between_points_is_interpolated():
+    assert transfer.value_at([0.0, 1.0], [1.5, 0.5], 0.25) == pytest.approx(1.25)
+
+
+def test_value_outside_the_sweep_is_an_error():
+    with pytest.raises(ValueError, match="outside"):
+        transfer.value_at([0.0, 1.0], [1.5, 0.5], 1.01)
+
+
+@pytest.mark.parametrize("vin, vout, message", [
+    ([0.0, 0.1], [1.0], "2 inputs but 1 outputs"),
+    ([0.0], [1.0], "at least two"),
+    ([0.0, 0.1, 0.1], [1.0, 0.9, 0.8], "does not rise"),
+    ([0.0, 0.2, 0.1], [1.0, 0.9, 0.8], "does not rise"),
+    ([0.0, 0.1], [1.0, float("nan")], "not finite"),
+])
+def test_garbled_curve_is_an_error(vin, vout, message):
+    with pytest.raises(ValueError, match=message):
+        transfer.choose_swing(vin, vout)
+
+
+#------------------------------------------------------------------------------
+# Deck
+#------------------------------------------------------------------------------
+
+def test_deck_holds_the_bias_and_a_chain_of_six(tt_corner, cell_netlist):
+    environment = benchlib.environment({**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)})
+    ports = benchlib.subckt_ports(cell_netlist.read_text(), "aqs_inv_1")
+    deck, points = transfer.build_deck("aqs_inv_1", ports, environment, cell_netlist, 1.8)
+    assert points == 1801
+    assert "VACLKP aclkp 0 1.8" in deck and "VACLKN aclkn 0 0" in deck
+    assert "XC6 c5 aclkn aclkp vgnd vnb vpwr c6 aqs_inv_1" in deck
+    assert "XC7" not in deck
+    assert "dc VIN 0 1.8 0.001" in deck
+
+
+#------------------------------------------------------------------------------
+# Runs
+#------------------------------------------------------------------------------
+
+def run_bench(environment, *arguments):
+    result = subprocess.run(["python3", "bench/transfer.py", "aqs_inv_1", *arguments], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return benchlib.parse_figures(result.stdout, FIGURES)
+
+
+def test_margin_agrees_with_a_second_simulation(tmp_path, tt_corner, cell_netlist, monkeypatch):
+    environment = {**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)}
+    figures = run_bench(environment)
+    low, high = figures["low_v"], figures["high_v"]
+    assert figures["chain_low_v"] < figures["chain_high_v"]
+    assert figures["low_share"] == pytest.approx(low / 1.8, rel=1e-5)
+
+    # Drive two separate stages at L and H and read their outputs at the operating point.
+    deck = "\n".join([
+        "* margin check",
+        f".include {tt_corner['SIGNOFF_HEADER']}",
+        f".include {cell_netlist}",
+        "VACLKP aclkp 0 1.8",
+        "VZERO zero 0 0",
+        f"VLOW low 0 {low}",
+        f"VHIGH high 0 {high}",
+        "XLOW low zero aclkp zero zero aclkp out_low aqs_inv_1",
+        "XHIGH high zero aclkp zero zero aclkp out_high aqs_inv_1",
+        benchlib.control_block("op", f"let above = (v(out_low) - {high}) * 1000",
+                               f"let below = ({low} - v(out_high)) * 1000", "print above below"),
+        ".end"])
+    monkeypatch.setenv("SPICE_USERINIT_DIR", tt_corner["SPICE_USERINIT_DIR"])
+    output = benchlib.run_deck(deck, "margin", tmp_path)
+    sides = benchlib.parse_figures(output, ["above", "below"])
+    assert min(sides["above"], sides["below"]) == pytest.approx(figures["margin_mv"], abs=0.1)
