@@ -11,10 +11,11 @@ CONFIG  := signoff/aqs.toml
 CELLS   := aqs_inv_1
 GDS     := $(CELLS:%=build/gds/%.gds)
 LEF     := $(CELLS:%=build/lef/%.lef)
+NETLIST := $(CELLS:%=build/extracted_rs0/%.spice)
 
-.PHONY: all gds lef views test pytest signoff clean
+.PHONY: all gds lef extracted views test pytest signoff clean
 
-all: gds lef
+all: gds lef extracted
 
 # Python packages of the layout generators and tests
 $(PACKAGES): requirements.txt
@@ -31,6 +32,16 @@ build/gds/%.gds: layout/%.py layout/sky130.py layout/cdc.py cells/%.spice $(PACK
 build/lef/%.lef: build/gds/%.gds cells/%.spice layout/lefout.py
 	@mkdir -p $(@D)
 	$(PYTHON) layout/lefout.py $< cells/$*.spice -o $@
+
+# Magic's netlist, then rs_int=0 on each pd2nw instance (hazard P2)
+extracted: $(NETLIST)
+
+build/extracted/%.spice: build/gds/%.gds build/lef/%.lef
+	$(SIGNOFF) extract $(CONFIG) -D rs_int_zero= --to build/extracted $*
+
+build/extracted_rs0/%.spice: build/extracted/%.spice bench/zero_rs_int.py
+	@mkdir -p $(@D)
+	python3 bench/zero_rs_int.py $< $@
 
 # committed copies of the generated views
 views: all

@@ -145,8 +145,9 @@ def run(cell, pnp):
     text = environment.netlist.read_text()
     ports = benchlib.subckt_ports(text, cell)
     netlist = environment.netlist
+    junctions = 0
     if pnp:
-        replaced, _ = benchlib.replace_pd2nw_with_pnp(text)
+        replaced, junctions = benchlib.replace_pd2nw_with_pnp(text)
         netlist = environment.directory / f"{cell}.pnp.spice"
         netlist.write_text(replaced)
 
@@ -172,6 +173,8 @@ def run(cell, pnp):
         "gain_max":      largest_gain(vin, vout),
         "chain_low_v":   chain["chain_low_v"],
         "chain_high_v":  chain["chain_high_v"],
+        "chain_low_share":  chain["chain_low_v"] / vdd,
+        "chain_high_share": chain["chain_high_v"] / vdd,
         "low_v":         swing.low,
         "high_v":        swing.high,
         "low_share":     swing.low / vdd,
@@ -180,6 +183,8 @@ def run(cell, pnp):
         "y_at_low_v":    value_at(vin, vout, swing.low),
         "y_at_high_v":   value_at(vin, vout, swing.high),
     }
+    if pnp:
+        figures["pnp_junctions"] = junctions
     benchlib.print_figures(figures)
 
 
