@@ -8,9 +8,9 @@ Design Review
 1. Findings of the Architecture Review
 ======================================
 
-The architecture was reviewed before any cell was built. Each finding below
-keeps its failing case, its severity, the fix taken (or the reason there is
-none) and the test or run that covers it. A row whose test belongs to a later
+The findings below come with the architecture, from its review and its
+planning runs. Each keeps its failing case, its severity, the fix taken (or the
+reason there is none) and the test or run that covers it here. A row whose test belongs to a later
 issue names that issue.
 
 .. list-table::
