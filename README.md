@@ -22,7 +22,7 @@ The library holds the following cells so far.
 
 | Cell      | Function | Sites | Area (um2) | Kit peer              |
 |-----------|----------|-------|------------|-----------------------|
-| aqs_inv_1 | Y = !A   | 20    | 25.02      | sky130_fd_sc_hd__inv_1 (3.75 um2) |
+| aqs_inv_1 | Y = !A   | 27    | 33.78      | sky130_fd_sc_hd__inv_1 (3.75 um2) |
 
 The cells, benches and faults of the specification that are not built yet stand
 in signoff/pending.
@@ -64,4 +64,4 @@ The repository keeps one folder for each concern.
 | bench/  | own ngspice benches, run by signoff as command benches |
 | signoff/| configuration, locked limits, pending list |
 | tests/  | pytest tests; tests/cases (own inputs), tests/fixtures, tests/faults |
-| doc/    | datasheet and design review |
+| doc/    | datasheet (datasheet.rst) and design review (design_review.rst) |
