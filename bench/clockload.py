@@ -9,7 +9,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import benchlib
-import zero_rs_int
 
 # Both clocks swing together in antiphase, as the generator drives them, and C
 # is the charge each clock moves over its full swing. The generator's extremes
@@ -196,26 +195,9 @@ def build_deck(cell, ports, header, netlist, corner):
 # Bench
 #------------------------------------------------------------------------------
 
-def prepare_netlist(environment, cell):
-    """Copy the cell's netlist with rs_int=0 on each pd2nw junction.
-
-    The kit's rs_int of 600 pOhm stalls this deck at its operating point
-    (hazard P2). With rs_int=0 the junction current stays the kit's.
-    """
-    text = environment.netlist.read_text()
-    ports = benchlib.subckt_ports(text, cell)
-    try:
-        rewritten, count = zero_rs_int.add_zero_rs_int(text)
-    except zero_rs_int.NetlistError as error:
-        raise benchlib.BenchError(f"{environment.netlist}: {error}") from None
-    netlist = environment.directory / f"{cell}.rs_int0.spice"
-    netlist.write_text(rewritten)
-    return netlist, ports, count
-
-
 def measure(cell, environment):
-    netlist, ports, count = prepare_netlist(environment, cell)
-    deck = build_deck(cell, ports, environment.header, netlist, environment.corner)
+    ports = benchlib.subckt_ports(environment.netlist.read_text(), cell)
+    deck = build_deck(cell, ports, environment.header, environment.netlist, environment.corner)
     name = f"clockload_{cell}"
     output = benchlib.run_deck(deck, name, environment.directory)
     benchlib.check_reached(output, "sim_end", times()[-1], name)
@@ -227,10 +209,10 @@ def measure(cell, environment):
         peak, trough = clock_extremes(environment.vdd, cp, cn)
         loads.append(Load(tag, cp, cn, peak, trough))
         mismatch = max(mismatch, state_mismatch)
-    return loads, mismatch, count
+    return loads, mismatch
 
 
-def figures(loads, limits, mismatch, count):
+def figures(loads, limits, mismatch):
     chosen = worst(loads, limits)
     values = {}
     for load in loads:
@@ -246,7 +228,6 @@ def figures(loads, limits, mismatch, count):
     values["aclkn_peak_v"]        = max(load.peak for load in loads)
     values["aclkp_trough_v"]      = min(load.trough for load in loads)
     values["return_mismatch_pct"] = 100.0 * mismatch
-    values["pd2nw_rs_int_zero"]   = float(count)
     return values
 
 
@@ -257,8 +238,8 @@ def main(arguments=None):
     try:
         environment = benchlib.environment()
         limits = read_limits()
-        loads, mismatch, count = measure(options.cell, environment)
-        benchlib.print_figures(figures(loads, limits, mismatch, count))
+        loads, mismatch = measure(options.cell, environment)
+        benchlib.print_figures(figures(loads, limits, mismatch))
     except (benchlib.BenchError, ValueError, OSError) as error:
         print(f"clockload: {error}", file=sys.stderr)
         return 1

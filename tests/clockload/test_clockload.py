@@ -101,7 +101,7 @@ def test_worst_of_nothing():
 def test_figures_take_extremes_across_states():
     high, low = load("out_high", 2.8e-15, 0.17e-15), load("out_low", 0.5e-15, 2.1e-15)
     for loads in ([high, low], [low, high]):
-        values = clockload.figures(loads, LIMITS, 0.001, 2)
+        values = clockload.figures(loads, LIMITS, 0.001)
         assert values["aclkn_peak_v"] == pytest.approx(high.peak)
         assert values["aclkp_trough_v"] == pytest.approx(low.trough)
         assert values["ratio"] == pytest.approx(high.ratio)
@@ -251,13 +251,6 @@ def test_command_netlist_without_cell(monkeypatch, tmp_path, capsys):
     environment(monkeypatch, tmp_path, ".subckt other A Y\nXD1 A Y sky130_fd_pr__diode_pd2nw_05v5 area=1 perim=4\n.ends\n")
     assert clockload.main(["aqs_inv_1"]) == 1
     assert "no subcircuit aqs_inv_1" in capsys.readouterr().err
-
-
-def test_command_netlist_without_junction(monkeypatch, tmp_path, capsys):
-    environment(monkeypatch, tmp_path, ".subckt aqs_inv_1 A ACLKN ACLKP VGND VNB VPWR Y\n"
-                                       "XMN Y A ACLKN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends\n")
-    assert clockload.main(["aqs_inv_1"]) == 1
-    assert "no sky130_fd_pr__diode_pd2nw_05v5 instance" in capsys.readouterr().err
 
 
 def test_command_bad_vdd(monkeypatch, tmp_path, capsys):

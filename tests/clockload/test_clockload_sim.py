@@ -29,7 +29,7 @@ PIN_OHMS     = 1e12
 
 STATE_FIGURES = ["cp_{}_ff", "cn_{}_ff", "ratio_{}", "aclkn_peak_{}_v", "aclkp_trough_{}_v"]
 WORST_FIGURES = ["cp_ff", "cn_ff", "ratio", "worst_out_high", "aclkn_peak_v", "aclkp_trough_v",
-                 "return_mismatch_pct", "pd2nw_rs_int_zero"]
+                 "return_mismatch_pct"]
 
 
 def signoff_environment(folder, corner, netlist):
@@ -43,7 +43,16 @@ def signoff_environment(folder, corner, netlist):
                 SPICE_USERINIT_DIR=str(folder), OPENBLAS_NUM_THREADS="1")
 
 
-def run_bench(folder, corner, netlist=SCHEMATIC):
+def cured(folder):
+    """The schematic with rs_int=0 on each pd2nw, as the signed-off netlist has it (hazard P2)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "aqs_inv_1.rs_int0.spice"
+    netlist.write_text(add_zero_rs_int(SCHEMATIC.read_text())[0])
+    return netlist
+
+
+def run_bench(folder, corner, netlist=None):
+    netlist = netlist or cured(folder)
     return subprocess.run([sys.executable, SCRIPT, "aqs_inv_1"], cwd=ROOT, env=signoff_environment(folder, corner, netlist),
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
 
@@ -76,7 +85,6 @@ def test_bench_figures_agree(bench):
         assert values[f"aclkn_peak_{state}_v"] == pytest.approx(2 * vdd * cp / (cp + cn), rel=1e-4)
     assert values["aclkn_peak_v"] == max(values["aclkn_peak_out_high_v"], values["aclkn_peak_out_low_v"])
     assert values["aclkp_trough_v"] == min(values["aclkp_trough_out_high_v"], values["aclkp_trough_out_low_v"])
-    assert values["pd2nw_rs_int_zero"] == 2
 
 
 def test_charge_comes_back(bench):
@@ -86,7 +94,7 @@ def test_charge_comes_back(bench):
 
 def test_failed_simulation_fails_bench(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(SCHEMATIC.read_text().replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_absent "))
+    netlist.write_text(cured(tmp_path).read_text().replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_absent "))
     done = run_bench(tmp_path, "tt_025C_1v80", netlist)
     assert done.returncode != 0
     assert "clockload:" in done.stderr
@@ -100,12 +108,12 @@ def test_ramp_is_slow_enough(request, bench, tmp_path, monkeypatch):
         request.applymarker(pytest.mark.xfail(strict=True, reason="at ss, C_P with the output high grows by 3.1% "
                                                                   "for a ten times slower ramp"))
     process, vdd, temp = CORNERS[corner]
-    variables = signoff_environment(tmp_path, corner, SCHEMATIC)
+    variables = signoff_environment(tmp_path, corner, cured(tmp_path))
     monkeypatch.setenv("SPICE_USERINIT_DIR", variables["SPICE_USERINIT_DIR"])
     monkeypatch.setattr(clockload, "RAMP_S", clockload.RAMP_S * 10)
     monkeypatch.setattr(clockload, "MAX_STEP_S", clockload.MAX_STEP_S * 10)
     environment = benchlib.environment(variables)
-    loads, _, _ = clockload.measure("aqs_inv_1", environment)
+    loads, _ = clockload.measure("aqs_inv_1", environment)
     for load in loads:
         assert load.cp * 1e15 == pytest.approx(values[f"cp_{load.state}_ff"], rel=0.03)
         assert load.cn * 1e15 == pytest.approx(values[f"cn_{load.state}_ff"], rel=0.03)
