@@ -13,6 +13,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "layout"))
+
+from lefout import shown  # noqa: E402
+
 CONFIG = ROOT / "signoff" / "aqs.toml"
 OUTPUT = ROOT / "build" / "abutment"
 
@@ -91,12 +95,6 @@ def kit_deck():
     return kit_root() / "libs.tech" / "klayout" / "drc" / "sky130A_mr.drc"
 
 
-def shown(path):
-    path = Path(path).resolve()
-    try:
-        return path.relative_to(ROOT).as_posix()
-    except ValueError:
-        return path.as_posix()
 
 
 # Cells and sizes
