@@ -74,6 +74,16 @@ def environment(variables=None):
                        process=variables["SIGNOFF_PROCESS"])
 
 
+def command(name, run):
+    """Run a bench; a failure prints one line naming the bench and gives exit 1."""
+    try:
+        run()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 #------------------------------------------------------------------------------
 # Numbers and figures
 #------------------------------------------------------------------------------

@@ -235,15 +235,13 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="clock capacitance bench of one cell")
     parser.add_argument("cell")
     options = parser.parse_args(arguments)
-    try:
-        environment = benchlib.environment()
+
+    def run():
         limits = read_limits()
-        loads, mismatch = measure(options.cell, environment)
+        loads, mismatch = measure(options.cell, benchlib.environment())
         benchlib.print_figures(figures(loads, limits, mismatch))
-    except (benchlib.BenchError, ValueError, OSError) as error:
-        print(f"clockload: {error}", file=sys.stderr)
-        return 1
-    return 0
+
+    return benchlib.command("clockload", run)
 
 
 if __name__ == "__main__":

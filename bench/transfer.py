@@ -194,12 +194,7 @@ def main(arguments=None):
     parser.add_argument("--pnp", action="store_true",
                         help="put the kit PNP in place of every pd2nw junction")
     options = parser.parse_args(arguments)
-    try:
-        run(options.cell, options.pnp)
-    except (benchlib.BenchError, ValueError, OSError) as error:
-        print(f"transfer: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return benchlib.command("transfer", lambda: run(options.cell, options.pnp))
 
 
 if __name__ == "__main__":

@@ -10,7 +10,10 @@ Design Review
 
 The findings below come with the architecture, from its review and its
 planning runs. Each keeps its failing case, its severity, the fix taken (or the
-reason there is none) and the test or run that covers it here. A row whose test belongs to a later
+reason there is none) and the test or run that covers it here. Figures of
+this project in all tables come from run A of the datasheet (section 4) unless
+a row names another run; the reviewer's own figures (section 3) come from its
+mock-up and ngspice runs. A row whose test belongs to a later
 issue names that issue.
 
 .. list-table::

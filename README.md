@@ -18,7 +18,8 @@ cells are placed only in rows of orientation N (see doc/design_review.rst, R2).
 
 ## Cells
 
-The library holds the following cells so far.
+The library holds the following cells so far; the area is the figure
+aqs_inv_1.area_um2 of the signoff run named in doc/datasheet.rst.
 
 | Cell      | Function | Sites | Area (um2) | Kit peer              |
 |-----------|----------|-------|------------|-----------------------|
