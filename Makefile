@@ -2,16 +2,20 @@
 # Makefile             Views of the AqsCMOS library from source
 #------------------------------------------------------------------------------
 
-VENV    := .venv
-PYTHON  ?= $(VENV)/bin/python
-PACKAGES = $(VENV)/installed
-SIGNOFF ?= signoff
-CONFIG  := signoff/aqs.toml
+VENV      := .venv
+PYTHON    ?= $(VENV)/bin/python
+PACKAGES   = $(VENV)/installed
+SIGNOFF   ?= signoff
 
-CELLS   := aqs_inv_1
-GDS     := $(CELLS:%=build/gds/%.gds)
-LEF     := $(CELLS:%=build/lef/%.lef)
-NETLIST := $(CELLS:%=build/extracted_rs0/%.spice)
+# library cells, and the pd2nw reference cell in its own configuration
+LIBRARY   := aqs_inv_1
+REFERENCE := aqs_pd2nw_inv_1
+CONFIGS   := signoff/aqs.toml signoff/pd2nw.toml
+
+CELLS     := $(LIBRARY) $(REFERENCE)
+GDS       := $(CELLS:%=build/gds/%.gds)
+LEF       := $(CELLS:%=build/lef/%.lef)
+NETLIST   := $(REFERENCE:%=build/extracted_rs0/%.spice)
 
 .PHONY: all gds lef extracted views test pytest signoff clean
 
@@ -33,11 +37,12 @@ build/lef/%.lef: build/gds/%.gds cells/%.spice layout/lefout.py
 	@mkdir -p $(@D)
 	$(PYTHON) layout/lefout.py $< cells/$*.spice -o $@
 
-# Magic's netlist, then rs_int=0 on each pd2nw instance (hazard P2)
+# Magic's netlist of the reference cell, then rs_int=0 on each pd2nw
+# instance (hazard P2)
 extracted: $(NETLIST)
 
 build/extracted/%.spice: build/gds/%.gds build/lef/%.lef
-	$(SIGNOFF) extract $(CONFIG) -D rs_int_zero= --to build/extracted $*
+	$(SIGNOFF) extract signoff/pd2nw.toml -D rs_int_zero= --to build/extracted $*
 
 build/extracted_rs0/%.spice: build/extracted/%.spice bench/zero_rs_int.py
 	@mkdir -p $(@D)
@@ -52,8 +57,9 @@ test: all pytest signoff
 pytest: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
+# Both configurations run whole; the first failure does not hide the second.
 signoff: all
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

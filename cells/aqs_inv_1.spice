@@ -1,18 +1,21 @@
 *------------------------------------------------------------------------------
-* aqs_inv_1.spice      AqsCMOS inverter, one CDC stage
+* aqs_inv_1.spice      AqsCMOS inverter on diode-connected transistors
 *------------------------------------------------------------------------------
 
-* The pull-up is drawn as two fingers, one in the VPWR well segment at each
-* cell end, and its body is VPWR because each segment is tied in the cell.
-.subckt aqs_inv_1 A ACLKN ACLKP VGND VNB VPWR Y
+* D1 and D2 are transistors with the gate on the output, so each conducts
+* only from the clock side to the output or back (architecture 2.1). The
+* capacitors hold C_P / C_N within 0.733 to 1.00 in both input states.
+.subckt aqs_inv_1 A ACLKN ACLKP VGND VNB VPB VPWR Y
 
 * charging path
-XMP0 DP A ACLKP VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-XMP1 DP A ACLKP VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
-XD1  DP Y sky130_fd_pr__diode_pd2nw_05v5 area=1.2  perim=5.2
+XMP  DP A  ACLKP VPB sky130_fd_pr__pfet_01v8_hvt w=8    l=0.15
+XD1  Y  Y  DP    VPB sky130_fd_pr__pfet_01v8_hvt w=4    l=0.15
 
-* discharging path; the long pull-down balances rise and fall at the
-* reference point after extraction
-XD2  Y DN sky130_fd_pr__diode_pd2nw_05v5 area=1.2  perim=5.2
-XMN  DN A ACLKN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.65
+* discharging path
+XD2  Y  Y  DN    VNB sky130_fd_pr__nfet_01v8     w=4    l=0.15
+XMN  DN A  ACLKN VNB sky130_fd_pr__nfet_01v8     w=0.42 l=0.15
+
+* clock compensation
+XCP  VGND ACLKP VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=4
+XCN  VGND ACLKN VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=4
 .ends

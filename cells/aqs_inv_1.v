@@ -5,13 +5,14 @@
 `timescale 1ns / 1ps
 
 `celldefine
-module aqs_inv_1 (Y, A, ACLKN, ACLKP, VGND, VNB, VPWR);
+module aqs_inv_1 (Y, A, ACLKN, ACLKP, VGND, VNB, VPB, VPWR);
   output Y;
   input  A;
   inout  ACLKN;
   inout  ACLKP;
   inout  VGND;
   inout  VNB;
+  inout  VPB;
   inout  VPWR;
 
   not (Y, A);

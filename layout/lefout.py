@@ -328,8 +328,8 @@ def write_lef(gds, schematic, output, cell=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lefout.py", description="Write the LEF abstract of a row cell from its GDS.")
-    parser.add_argument("gds", help="the cell's layout, for example build/gds/aqs_inv_1.gds")
-    parser.add_argument("schematic", help="the cell's schematic, for example cells/aqs_inv_1.spice")
+    parser.add_argument("gds", help="the cell's layout, for example build/gds/aqs_pd2nw_inv_1.gds")
+    parser.add_argument("schematic", help="the cell's schematic, for example cells/aqs_pd2nw_inv_1.spice")
     parser.add_argument("-o", "--output", required=True, help="the LEF file to write")
     parser.add_argument("--cell", help="the layout's cell, when the GDS has more than one top cell")
     options = parser.parse_args(argv)

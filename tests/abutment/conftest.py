@@ -6,7 +6,7 @@ import pytest
 
 import nrows
 
-CELLS = ["aqs_inv_1"]
+CELLS = ["aqs_pd2nw_inv_1"]
 
 
 @pytest.fixture(scope="session")

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 from lefout import shown  # noqa: E402
 
-CONFIG = ROOT / "signoff" / "aqs.toml"
+CONFIG = ROOT / "signoff" / "pd2nw.toml"
 OUTPUT = ROOT / "build" / "abutment"
 
 SITE_WIDTH = 460
@@ -407,7 +407,7 @@ def summary(cells, placements, markers, report):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Kit DRC on library cells placed in rows of orientation N.")
-    parser.add_argument("--cells", nargs="+", help="library cells (default: [library] cells of signoff/aqs.toml)")
+    parser.add_argument("--cells", nargs="+", help="library cells (default: [library] cells of signoff/pd2nw.toml)")
     parser.add_argument("--output", default=str(OUTPUT), help="folder for the array, report and log")
     options = parser.parse_args(arguments)
 

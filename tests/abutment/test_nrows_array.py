@@ -149,7 +149,7 @@ def test_fs_row_fills_where_a_cell_would_stick_out():
 # Junctions
 
 def test_junctions_counted_by_hand():
-    lib = "aqs_inv_1"
+    lib = "aqs_pd2nw_inv_1"
     placements = [
         nrows.Placement(KIT + "inv_1", "middle", "N", 0, 1380),
         nrows.Placement(lib, "middle", "N", 1380, 12420),
@@ -166,7 +166,7 @@ def test_junctions_counted_by_hand():
 
 
 def test_junction_needs_a_shared_edge_of_some_length():
-    first = nrows.Placement("aqs_inv_1", "middle", "N", 0, 12420)
+    first = nrows.Placement("aqs_pd2nw_inv_1", "middle", "N", 0, 12420)
     assert nrows.touching(first, nrows.Placement(KIT + "fill_1", "above", "FS", 12420, 460)) is None
     assert nrows.touching(first, nrows.Placement(KIT + "fill_1", "above", "FS", 12420 - SITE, 460)) == "rail"
     assert nrows.touching(first, nrows.Placement(KIT + "fill_1", "middle", "N", 12420, 460)) == "side"
@@ -217,12 +217,12 @@ def test_missing_lef_fails(tmp_path):
 
 
 def test_library_cells_from_the_signoff_configuration():
-    assert "aqs_inv_1" in nrows.library_cells()
+    assert "aqs_pd2nw_inv_1" in nrows.library_cells()
 
 
 @pytest.mark.parametrize("text, message", [
     ("[library]\nlayout = \"x\"\n", "lists no"),
-    ("[library\ncells = [\"aqs_inv_1\"]\n", "cannot read"),
+    ("[library\ncells = [\"aqs_pd2nw_inv_1\"]\n", "cannot read"),
 ])
 def test_broken_configuration_fails(tmp_path, text, message):
     config = tmp_path / "aqs.toml"
@@ -274,26 +274,26 @@ def test_library_diode_islands_lie_along_the_shared_vgnd(flat, placements):
 
 
 def test_unknown_orientation_fails(tmp_path, sources):
-    placement = nrows.Placement("aqs_inv_1", "middle", "R90", 0, 12420)
+    placement = nrows.Placement("aqs_pd2nw_inv_1", "middle", "R90", 0, 12420)
     with pytest.raises(nrows.AbutmentError, match="no orientation 'R90'"):
         nrows.build([placement], sources, tmp_path / "nrows.gds")
 
 
 def test_cell_without_gds_fails(tmp_path):
-    placement = nrows.Placement("aqs_inv_1", "middle", "N", 0, 12420)
-    with pytest.raises(nrows.AbutmentError, match="no GDS given for aqs_inv_1"):
+    placement = nrows.Placement("aqs_pd2nw_inv_1", "middle", "N", 0, 12420)
+    with pytest.raises(nrows.AbutmentError, match="no GDS given for aqs_pd2nw_inv_1"):
         nrows.build([placement], {}, tmp_path / "nrows.gds")
 
 
 def test_gds_without_the_cell_fails(tmp_path, sources):
-    placement = nrows.Placement("aqs_inv_1", "middle", "N", 0, 12420)
-    with pytest.raises(nrows.AbutmentError, match="holds no cell aqs_inv_1"):
-        nrows.build([placement], {"aqs_inv_1": nrows.kit_gds()}, tmp_path / "nrows.gds")
+    placement = nrows.Placement("aqs_pd2nw_inv_1", "middle", "N", 0, 12420)
+    with pytest.raises(nrows.AbutmentError, match="holds no cell aqs_pd2nw_inv_1"):
+        nrows.build([placement], {"aqs_pd2nw_inv_1": nrows.kit_gds()}, tmp_path / "nrows.gds")
 
 
 def test_garbled_gds_fails(tmp_path):
-    garbled = tmp_path / "aqs_inv_1.gds"
+    garbled = tmp_path / "aqs_pd2nw_inv_1.gds"
     garbled.write_bytes(bytes(range(256)) * 4)
-    placement = nrows.Placement("aqs_inv_1", "middle", "N", 0, 12420)
+    placement = nrows.Placement("aqs_pd2nw_inv_1", "middle", "N", 0, 12420)
     with pytest.raises(nrows.AbutmentError, match="cannot read"):
-        nrows.build([placement], {"aqs_inv_1": garbled}, tmp_path / "nrows.gds")
+        nrows.build([placement], {"aqs_pd2nw_inv_1": garbled}, tmp_path / "nrows.gds")

@@ -35,9 +35,9 @@ def inside(marker, box):
     return box[0] <= x0 and x1 <= box[2] and box[1] <= y0 and y1 <= box[3]
 
 
-def test_aqs_inv_1_passes_in_n_rows(tmp_path):
+def test_aqs_pd2nw_inv_1_passes_in_n_rows(tmp_path):
     result = subprocess.run([sys.executable, str(nrows.ROOT / "tests" / "abutment" / "nrows.py"),
-                             "--cells", "aqs_inv_1", "--output", str(tmp_path)],
+                             "--cells", "aqs_pd2nw_inv_1", "--output", str(tmp_path)],
                             cwd=nrows.ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.startswith("nrows: PASS, 1 library cell, ")
@@ -65,13 +65,13 @@ def test_library_cell_stacked_across_vpwr_is_caught(tmp_path, cells, placements)
 
 def test_extra_nwell_in_a_library_copy_is_caught(tmp_path, cells, placements):
     layout = db.Layout()
-    layout.read(str(nrows.ROOT / "build" / "gds" / "aqs_inv_1.gds"))
+    layout.read(str(nrows.ROOT / "build" / "gds" / "aqs_pd2nw_inv_1.gds"))
     planted = db.Box(500, 105, 1340, 945)
-    layout.cell("aqs_inv_1").shapes(layout.layer(64, 20)).insert(planted)
-    copy = tmp_path / "aqs_inv_1.gds"
+    layout.cell("aqs_pd2nw_inv_1").shapes(layout.layer(64, 20)).insert(planted)
+    copy = tmp_path / "aqs_pd2nw_inv_1.gds"
     layout.write(str(copy))
 
-    _, markers = nrows.check(cells, tmp_path / "drc", sources={"aqs_inv_1": copy})
+    _, markers = nrows.check(cells, tmp_path / "drc", sources={"aqs_pd2nw_inv_1": copy})
     assert {marker.rule for marker in markers} >= {"nwell.2a"}
 
     # every marker reaches the planted shape of some placed copy

@@ -30,7 +30,7 @@ def test_report_with_one_marker_fails(cells, placements):
     status, lines = nrows.summary(cells, placements, markers, CASES / "one_marker.lyrdb")
     assert status == 1
     assert lines[0] == ("  nwell.2a at (4.095, -0.105; 6.895, 0.105) um, touching "
-                        "aqs_inv_1 N at x=1.38; sky130_fd_sc_hd__dfxtp_1 FS at x=3.68")
+                        "aqs_pd2nw_inv_1 N at x=1.38; sky130_fd_sc_hd__dfxtp_1 FS at x=3.68")
     assert lines[-1].startswith("nrows: FAIL, ") and ", 1 markers " in lines[-1]
 
 
@@ -76,7 +76,7 @@ def run_with_report(monkeypatch, tmp_path, case):
         return report
 
     monkeypatch.setattr(nrows, "run_drc", copied)
-    return nrows.main(["--cells", "aqs_inv_1", "--output", str(tmp_path)])
+    return nrows.main(["--cells", "aqs_pd2nw_inv_1", "--output", str(tmp_path)])
 
 
 def test_command_passes_on_a_clean_report(monkeypatch, tmp_path, capsys):

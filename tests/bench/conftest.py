@@ -74,17 +74,17 @@ def tt_corner(tmp_path):
 
 @pytest.fixture
 def cell_netlist(tmp_path):
-    """The project's aqs_inv_1 with rs_int=0 on each pd2nw junction.
+    """The project's aqs_pd2nw_inv_1 with rs_int=0 on each pd2nw junction.
 
     The kit's default series resistance (600 pOhm) stops ngspice 45 from
     finding the operating point of this cell, so the tests run a copy with
     the override that the kit's own ESD diode wrapper uses.
     """
-    text = (ROOT / "cells" / "aqs_inv_1.spice").read_text()
+    text = (ROOT / "cells" / "aqs_pd2nw_inv_1.spice").read_text()
     copy, count = re.subn(r"^(X\S+\s+\S+\s+\S+\s+sky130_fd_pr__diode_pd2nw_05v5\b.*)$",
                           r"\1 rs_int=0", text, flags=re.MULTILINE)
     if count != 2:
-        raise ValueError(f"expected two pd2nw junctions in aqs_inv_1, found {count}")
-    path = tmp_path / "aqs_inv_1.spice"
+        raise ValueError(f"expected two pd2nw junctions in aqs_pd2nw_inv_1, found {count}")
+    path = tmp_path / "aqs_pd2nw_inv_1.spice"
     path.write_text(copy)
     return path

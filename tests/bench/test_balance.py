@@ -38,12 +38,12 @@ def test_delay_that_is_not_positive_is_an_error(rise, fall):
 
 def test_deck_has_driver_dut_and_four_loads_per_edge(tt_corner, cell_netlist):
     environment = benchlib.environment({**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)})
-    ports = benchlib.subckt_ports(cell_netlist.read_text(), "aqs_inv_1")
-    deck = balance.build_deck("aqs_inv_1", ports, environment, cell_netlist, 1.8)
+    ports = benchlib.subckt_ports(cell_netlist.read_text(), "aqs_pd2nw_inv_1")
+    deck = balance.build_deck("aqs_pd2nw_inv_1", ports, environment, cell_netlist, 1.8)
     for tag in ("rise", "fall"):
-        assert f"XDRV_{tag} src_{tag} aclkn aclkp vgnd vnb vpwr in_{tag} aqs_inv_1" in deck
-        assert f"XDUT_{tag} in_{tag} aclkn aclkp vgnd vnb vpwr out_{tag} aqs_inv_1" in deck
-        assert deck.count(f"aqs_inv_1\n") >= 6
+        assert f"XDRV_{tag} src_{tag} aclkn aclkp vgnd vnb vpwr in_{tag} aqs_pd2nw_inv_1" in deck
+        assert f"XDUT_{tag} in_{tag} aclkn aclkp vgnd vnb vpwr out_{tag} aqs_pd2nw_inv_1" in deck
+        assert deck.count(f"aqs_pd2nw_inv_1\n") >= 6
         assert f"XLOAD4_{tag} out_{tag}" in deck and f"XLOAD5_{tag}" not in deck
     assert "uic" not in deck and ".ic" not in deck
     assert "val=0.9" in deck
@@ -56,7 +56,7 @@ def test_deck_has_driver_dut_and_four_loads_per_edge(tt_corner, cell_netlist):
 
 def test_printed_mismatch_follows_printed_delays(tt_corner, cell_netlist):
     environment = {**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)}
-    result = subprocess.run(["python3", "bench/balance.py", "aqs_inv_1"], cwd=ROOT,
+    result = subprocess.run(["python3", "bench/balance.py", "aqs_pd2nw_inv_1"], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     figures = benchlib.parse_figures(result.stdout, ["rise_ps", "fall_ps", "mismatch_pct"])

@@ -192,7 +192,7 @@ def test_missing_netlist_file_is_an_error(tmp_path):
 
 def test_bench_outside_signoff_exits_non_zero(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run(["python3", "bench/transfer.py", "aqs_inv_1"], cwd=ROOT,
+    result = subprocess.run(["python3", "bench/transfer.py", "aqs_pd2nw_inv_1"], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
@@ -203,17 +203,17 @@ def test_bench_outside_signoff_exits_non_zero(tmp_path):
 # Netlists
 #------------------------------------------------------------------------------
 
-SUBCKT = """.subckt aqs_inv_1 A ACLKN ACLKP VGND
+SUBCKT = """.subckt aqs_pd2nw_inv_1 A ACLKN ACLKP VGND
 + VNB VPWR Y
 XD1 DP Y sky130_fd_pr__diode_pd2nw_05v5 area=1.2 perim=5.2
 XD2 Y DN sky130_fd_pr__diode_pd2nw_05v5
 + area=0.4624 perim=2.72 m=2
-.ends aqs_inv_1
+.ends aqs_pd2nw_inv_1
 """
 
 
 def test_ports_are_read_across_continuations():
-    assert benchlib.subckt_ports(SUBCKT, "aqs_inv_1") == ["A", "ACLKN", "ACLKP", "VGND", "VNB", "VPWR", "Y"]
+    assert benchlib.subckt_ports(SUBCKT, "aqs_pd2nw_inv_1") == ["A", "ACLKN", "ACLKP", "VGND", "VNB", "VPWR", "Y"]
 
 
 def test_missing_subcircuit_is_an_error():
@@ -237,13 +237,13 @@ def test_pnp_takes_each_junction_place():
     lines = text.splitlines()
     assert "XD1 VNB Y DP sky130_fd_pr__pnp_05v5_W0p68L0p68 m=2.59516" in lines
     assert "XD2 VNB DN Y sky130_fd_pr__pnp_05v5_W0p68L0p68 m=2" in lines
-    assert "pd2nw" not in text
+    assert "diode_pd2nw" not in text
 
 
 def test_pnp_of_the_project_cell():
-    text, count = benchlib.replace_pd2nw_with_pnp((ROOT / "cells" / "aqs_inv_1.spice").read_text())
+    text, count = benchlib.replace_pd2nw_with_pnp((ROOT / "cells" / "aqs_pd2nw_inv_1.spice").read_text())
     assert count == 2
-    assert benchlib.subckt_ports(text, "aqs_inv_1") == ["A", "ACLKN", "ACLKP", "VGND", "VNB", "VPWR", "Y"]
+    assert benchlib.subckt_ports(text, "aqs_pd2nw_inv_1") == ["A", "ACLKN", "ACLKP", "VGND", "VNB", "VPWR", "Y"]
 
 
 @pytest.mark.parametrize("text, message", [

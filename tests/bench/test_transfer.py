@@ -125,11 +125,11 @@ def test_garbled_curve_is_an_error(vin, vout, message):
 
 def test_deck_holds_the_bias_and_a_chain_of_six(tt_corner, cell_netlist):
     environment = benchlib.environment({**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)})
-    ports = benchlib.subckt_ports(cell_netlist.read_text(), "aqs_inv_1")
-    deck, points = transfer.build_deck("aqs_inv_1", ports, environment, cell_netlist, 1.8)
+    ports = benchlib.subckt_ports(cell_netlist.read_text(), "aqs_pd2nw_inv_1")
+    deck, points = transfer.build_deck("aqs_pd2nw_inv_1", ports, environment, cell_netlist, 1.8)
     assert points == 1801
     assert "VACLKP aclkp 0 1.8" in deck and "VACLKN aclkn 0 0" in deck
-    assert "XC6 c5 aclkn aclkp vgnd vnb vpwr c6 aqs_inv_1" in deck
+    assert "XC6 c5 aclkn aclkp vgnd vnb vpwr c6 aqs_pd2nw_inv_1" in deck
     assert "XC7" not in deck
     assert "dc VIN 0 1.8 0.001" in deck
 
@@ -139,7 +139,7 @@ def test_deck_holds_the_bias_and_a_chain_of_six(tt_corner, cell_netlist):
 #------------------------------------------------------------------------------
 
 def run_bench(environment, *arguments):
-    result = subprocess.run(["python3", "bench/transfer.py", "aqs_inv_1", *arguments], cwd=ROOT,
+    result = subprocess.run(["python3", "bench/transfer.py", "aqs_pd2nw_inv_1", *arguments], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return benchlib.parse_figures(result.stdout, FIGURES)
@@ -161,8 +161,8 @@ def test_margin_agrees_with_a_second_simulation(tmp_path, tt_corner, cell_netlis
         "VZERO zero 0 0",
         f"VLOW low 0 {low}",
         f"VHIGH high 0 {high}",
-        "XLOW low zero aclkp zero zero aclkp out_low aqs_inv_1",
-        "XHIGH high zero aclkp zero zero aclkp out_high aqs_inv_1",
+        "XLOW low zero aclkp zero zero aclkp out_low aqs_pd2nw_inv_1",
+        "XHIGH high zero aclkp zero zero aclkp out_high aqs_pd2nw_inv_1",
         benchlib.control_block("op", f"let above = (v(out_low) - {high}) * 1000",
                                f"let below = ({low} - v(out_high)) * 1000", "print above below"),
         ".end"])

@@ -216,9 +216,9 @@ def test_deck_ramps_and_windows():
     assert fall_end - fall_start == rise_end - rise_start == clockload.RAMP_S
     assert stop > rise_end
     ports = ["A", "ACLKN", "ACLKP", "VGND", "VNB", "VPWR", "Y"]
-    deck = clockload.build_deck("aqs_inv_1", ports, "header.spice", "cell.spice", "tt")
-    assert "XDUT_out_high a_out_high aclkn_out_high aclkp_out_high vgnd vnb vpwr y_out_high aqs_inv_1" in deck
-    assert "XLOAD_out_low y_out_low aclkn_load aclkp_load vgnd vnb vpwr next_out_low aqs_inv_1" in deck
+    deck = clockload.build_deck("aqs_pd2nw_inv_1", ports, "header.spice", "cell.spice", "tt")
+    assert "XDUT_out_high a_out_high aclkn_out_high aclkp_out_high vgnd vnb vpwr y_out_high aqs_pd2nw_inv_1" in deck
+    assert "XLOAD_out_low y_out_low aclkn_load aclkp_load vgnd vnb vpwr next_out_low aqs_pd2nw_inv_1" in deck
     assert "VA_out_low     a_out_low     0 {vdd}" in deck
     assert f"stop after {clockload.POINT_BUDGET}" in deck and "set num_threads=1" in deck
 
@@ -232,7 +232,7 @@ def test_deck_refuses_unknown_port():
 def test_command_without_environment(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert clockload.main(["aqs_inv_1"]) == 1
+    assert clockload.main(["aqs_pd2nw_inv_1"]) == 1
     assert "environment lacks" in capsys.readouterr().err
 
 
@@ -249,12 +249,12 @@ def environment(monkeypatch, tmp_path, netlist_text):
 
 def test_command_netlist_without_cell(monkeypatch, tmp_path, capsys):
     environment(monkeypatch, tmp_path, ".subckt other A Y\nXD1 A Y sky130_fd_pr__diode_pd2nw_05v5 area=1 perim=4\n.ends\n")
-    assert clockload.main(["aqs_inv_1"]) == 1
-    assert "no subcircuit aqs_inv_1" in capsys.readouterr().err
+    assert clockload.main(["aqs_pd2nw_inv_1"]) == 1
+    assert "no subcircuit aqs_pd2nw_inv_1" in capsys.readouterr().err
 
 
 def test_command_bad_vdd(monkeypatch, tmp_path, capsys):
-    environment(monkeypatch, tmp_path, (ROOT / "cells" / "aqs_inv_1.spice").read_text())
+    environment(monkeypatch, tmp_path, (ROOT / "cells" / "aqs_pd2nw_inv_1.spice").read_text())
     monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
-    assert clockload.main(["aqs_inv_1"]) == 1
+    assert clockload.main(["aqs_pd2nw_inv_1"]) == 1
     assert "SIGNOFF_VDD" in capsys.readouterr().err

@@ -19,7 +19,7 @@ import clockload    # noqa: E402
 from p2_spice import CORNERS, SPICEINIT, figures, kit_header, run  # noqa: E402
 from zero_rs_int import add_zero_rs_int  # noqa: E402
 
-SCHEMATIC = ROOT / "cells" / "aqs_inv_1.spice"
+SCHEMATIC = ROOT / "cells" / "aqs_pd2nw_inv_1.spice"
 SCRIPT    = ROOT / "bench" / "clockload.py"
 
 AC_POINTS    = 10
@@ -46,14 +46,14 @@ def signoff_environment(folder, corner, netlist):
 def cured(folder):
     """The schematic with rs_int=0 on each pd2nw, as the signed-off netlist has it (hazard P2)."""
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "aqs_inv_1.rs_int0.spice"
+    netlist = folder / "aqs_pd2nw_inv_1.rs_int0.spice"
     netlist.write_text(add_zero_rs_int(SCHEMATIC.read_text())[0])
     return netlist
 
 
 def run_bench(folder, corner, netlist=None):
     netlist = netlist or cured(folder)
-    return subprocess.run([sys.executable, SCRIPT, "aqs_inv_1"], cwd=ROOT, env=signoff_environment(folder, corner, netlist),
+    return subprocess.run([sys.executable, SCRIPT, "aqs_pd2nw_inv_1"], cwd=ROOT, env=signoff_environment(folder, corner, netlist),
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
 
 
@@ -113,7 +113,7 @@ def test_ramp_is_slow_enough(request, bench, tmp_path, monkeypatch):
     monkeypatch.setattr(clockload, "RAMP_S", clockload.RAMP_S * 10)
     monkeypatch.setattr(clockload, "MAX_STEP_S", clockload.MAX_STEP_S * 10)
     environment = benchlib.environment(variables)
-    loads, _ = clockload.measure("aqs_inv_1", environment)
+    loads, _ = clockload.measure("aqs_pd2nw_inv_1", environment)
     for load in loads:
         assert load.cp * 1e15 == pytest.approx(values[f"cp_{load.state}_ff"], rel=0.03)
         assert load.cn * 1e15 == pytest.approx(values[f"cn_{load.state}_ff"], rel=0.03)
@@ -130,7 +130,7 @@ def small_signal_deck(corner, netlist, output_levels):
     above the junction impedance, since in DC it would float to its leakage level.
     """
     _, vdd, _ = CORNERS[corner]
-    ports = benchlib.subckt_ports(Path(netlist).read_text(), "aqs_inv_1")
+    ports = benchlib.subckt_ports(Path(netlist).read_text(), "aqs_pd2nw_inv_1")
     supplies = {"VGND": "vgnd", "VNB": "vgnd", "VPWR": "vpwr", "VPB": "vpwr"}
     lines = [f"* clock capacitance, small signal\n{kit_header(corner)}.include {netlist}",
              f"VPWR vpwr 0 {vdd}", "VGND vgnd 0 0", "VPL aclkp_load 0 {vdd}", "VNL aclkn_load 0 0"]
@@ -144,9 +144,9 @@ def small_signal_deck(corner, netlist, output_levels):
             lines += [f"VP_{tag} p_{tag} 0 dc {vdd * (1 - share):.6g} ac 1",
                       f"VN_{tag} n_{tag} 0 dc {vdd * share:.6g} ac 1 180",
                       f"RY_{tag} y_{tag} hold_{state} {PIN_OHMS:g}",
-                      benchlib.instance(f"D_{tag}", "aqs_inv_1", ports, {**supplies, "A": f"a_{state}", "ACLKN": f"n_{tag}",
+                      benchlib.instance(f"D_{tag}", "aqs_pd2nw_inv_1", ports, {**supplies, "A": f"a_{state}", "ACLKN": f"n_{tag}",
                                                                        "ACLKP": f"p_{tag}", "Y": f"y_{tag}"}),
-                      benchlib.instance(f"L_{tag}", "aqs_inv_1", ports, {**supplies, "A": f"y_{tag}", "ACLKN": "aclkn_load",
+                      benchlib.instance(f"L_{tag}", "aqs_pd2nw_inv_1", ports, {**supplies, "A": f"y_{tag}", "ACLKN": "aclkn_load",
                                                                        "ACLKP": "aclkp_load", "Y": f"next_{tag}"})]
             prints += [f"let cp_{tag} = imag(i(VP_{tag})) / (-2 * pi * {AC_HERTZ:g})",
                        f"let cn_{tag} = imag(i(VN_{tag})) / (2 * pi * {AC_HERTZ:g})",
@@ -165,9 +165,9 @@ def test_small_signal_estimate(tmp_path):
     done = run_bench(tmp_path / "bench", corner)
     assert done.returncode == 0, done.stderr
     bench_values = figures(done.stdout)
-    levels = figures((tmp_path / "bench" / "run" / "clockload_aqs_inv_1.log").read_text())
+    levels = figures((tmp_path / "bench" / "run" / "clockload_aqs_pd2nw_inv_1.log").read_text())
 
-    netlist = tmp_path / "aqs_inv_1.spice"
+    netlist = tmp_path / "aqs_pd2nw_inv_1.spice"
     netlist.write_text(add_zero_rs_int(SCHEMATIC.read_text())[0])
     deck = small_signal_deck(corner, netlist, {state: levels[f"y_{state}"] for state in ("out_high", "out_low")})
     values = figures(run(deck, tmp_path / "ac", "ac"))

@@ -69,7 +69,7 @@ def test_diode_shape_impossible_fails():
 
 
 def test_read_sizes(tmp_path):
-    sizes = cdc.read_sizes(ROOT / "tests" / "cases" / "layout" / "aqs_inv_1_hand.spice")
+    sizes = cdc.read_sizes(ROOT / "tests" / "cases" / "layout" / "aqs_pd2nw_inv_1_hand.spice")
     assert sizes["XMN"]["w"] == 0.42
     assert sizes["XD1"]["area"] == 0.16
     assert sizes["XMP0"]["model"] == "sky130_fd_pr__pfet_01v8_hvt"

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 from zero_rs_int import NetlistError, add_zero_rs_int, main  # noqa: E402
 
-EXTRACTED = CASES / "extracted_aqs_inv_1.spice"
+EXTRACTED = CASES / "extracted_aqs_pd2nw_inv_1.spice"
 SCRIPT    = ROOT / "bench" / "zero_rs_int.py"
 
 
@@ -134,7 +134,7 @@ def test_garbled_netlist_refused(text, message):
 #------------------------------------------------------------------------------
 
 def test_command_writes_copy(tmp_path):
-    target = tmp_path / "out" / "aqs_inv_1.spice"
+    target = tmp_path / "out" / "aqs_pd2nw_inv_1.spice"
     done = subprocess.run([sys.executable, SCRIPT, EXTRACTED, target], capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert "2 pd2nw instance" in done.stdout
@@ -176,11 +176,11 @@ def test_command_refuses_own_source(tmp_path, capsys):
 
 # The rewritten netlist must run the transient that stalls with the kit's rs_int.
 def test_rewritten_cell_runs_transient(tmp_path):
-    netlist = tmp_path / "aqs_inv_1.spice"
+    netlist = tmp_path / "aqs_pd2nw_inv_1.spice"
     netlist.write_text(add_zero_rs_int(EXTRACTED.read_text())[0])
     deck = (f"* extracted form with rs_int 0\n{kit_header('tt_025C_1v80')}.include {netlist}\n"
             "VP aclkp 0 {vdd}\nVN aclkn 0 0\nVPWR vpwr 0 {vdd}\nVGND vgnd 0 0\n"
-            "VA a 0 pulse(0 {vdd} 1n 0.5n 0.5n 8n 20n)\nX1 a aclkn aclkp vgnd vgnd vpwr y aqs_inv_1\nC1 y 0 2f\n"
+            "VA a 0 pulse(0 {vdd} 1n 0.5n 0.5n 8n 20n)\nX1 a aclkn aclkp vgnd vgnd vpwr y aqs_pd2nw_inv_1\nC1 y 0 2f\n"
             ".control\nset num_threads=1\nstop after 10000\ntran 20p 40n\nlet end_time = time[length(time)-1]\n"
             "print end_time\nmeas tran y_max max v(y)\nmeas tran y_min min v(y) from=5n\n.endc\n.end\n")
     log = run(deck, tmp_path, "cell")

@@ -1,4 +1,4 @@
-* P2 stall, whole aqs_inv_1 in DC mode
+* P2 stall, whole aqs_pd2nw_inv_1 in DC mode
 *------------------------------------------------------------------------------
 * stall_cell.sp        P2 reproduction on the whole cell
 *------------------------------------------------------------------------------
@@ -27,7 +27,7 @@
 .param vdd=1.8
 
 
-* aqs_inv_1 as first sized, kept fixed here so that the case does not follow
+* aqs_pd2nw_inv_1 as first sized, kept fixed here so that the case does not follow
 * later sizing
 .subckt p2_cell A ACLKN ACLKP VGND VNB VPWR Y
 XMP0 DP A ACLKP VPWR sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15

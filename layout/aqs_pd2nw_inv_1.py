@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# aqs_inv_1.py         Layout generator of the AqsCMOS inverter
+# aqs_pd2nw_inv_1.py         Layout generator of the AqsCMOS inverter
 #------------------------------------------------------------------------------
 
 import argparse
@@ -15,7 +15,7 @@ import sky130
 from sky130 import box, track_x, track_y
 
 ROOT = Path(__file__).resolve().parent.parent
-NAME = "aqs_inv_1"
+NAME = "aqs_pd2nw_inv_1"
 
 # met1 tracks
 TRACK_Y    = 2

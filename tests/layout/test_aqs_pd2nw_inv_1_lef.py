@@ -1,5 +1,5 @@
 #------------------------------------------------------------------------------
-# test_aqs_inv_1_lef.py  LEF of aqs_inv_1 against a hand calculation
+# test_aqs_pd2nw_inv_1_lef.py  LEF of aqs_pd2nw_inv_1 against a hand calculation
 #------------------------------------------------------------------------------
 
 import re
@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
-HAND = ROOT / "tests" / "cases" / "layout" / "aqs_inv_1_hand.spice"
+HAND = ROOT / "tests" / "cases" / "layout" / "aqs_pd2nw_inv_1_hand.spice"
 
 # Hand calculation for pfets of 1.0 um, an nfet of 0.42 um and diodes of
 # 0.4 x 0.4 um (um):
@@ -41,8 +41,8 @@ EXPECTED = {
 @pytest.fixture(scope="module")
 def lef(tmp_path_factory):
     folder = tmp_path_factory.mktemp("hand")
-    gds, lef = folder / "aqs_inv_1.gds", folder / "aqs_inv_1.lef"
-    subprocess.run([sys.executable, str(ROOT / "layout" / "aqs_inv_1.py"), "--schematic", str(HAND), "-o", str(gds)], check=True)
+    gds, lef = folder / "aqs_pd2nw_inv_1.gds", folder / "aqs_pd2nw_inv_1.lef"
+    subprocess.run([sys.executable, str(ROOT / "layout" / "aqs_pd2nw_inv_1.py"), "--schematic", str(HAND), "-o", str(gds)], check=True)
     subprocess.run([sys.executable, str(ROOT / "layout" / "lefout.py"), str(gds), str(HAND), "-o", str(lef)], check=True)
     return lef.read_text()
 
