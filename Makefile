@@ -15,7 +15,7 @@ CONFIGS   := signoff/aqs.toml signoff/pd2nw.toml
 CELLS     := $(LIBRARY) $(REFERENCE)
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
-NETLIST   := $(REFERENCE:%=build/extracted_rs0/%.spice)
+NETLIST   := $(LIBRARY:%=build/extracted/%.spice) $(REFERENCE:%=build/extracted_rs0/%.spice)
 
 .PHONY: all gds lef extracted views test pytest signoff clean
 
@@ -37,14 +37,18 @@ build/lef/%.lef: build/gds/%.gds cells/%.spice layout/lefout.py
 	@mkdir -p $(@D)
 	$(PYTHON) layout/lefout.py $< cells/$*.spice -o $@
 
-# Magic's netlist of the reference cell, then rs_int=0 on each pd2nw
-# instance (hazard P2)
+# The netlists that signoff simulates, for the own tests: signoff extract's
+# for library cells, and for the reference cell the same with rs_int=0 on each
+# pd2nw instance (hazard P2).
 extracted: $(NETLIST)
 
-build/extracted/%.spice: build/gds/%.gds build/lef/%.lef
-	$(SIGNOFF) extract signoff/pd2nw.toml -D rs_int_zero= --to build/extracted $*
+$(LIBRARY:%=build/extracted/%.spice): build/extracted/%.spice: build/gds/%.gds build/lef/%.lef
+	$(SIGNOFF) extract signoff/aqs.toml --to build/extracted $*
 
-build/extracted_rs0/%.spice: build/extracted/%.spice bench/zero_rs_int.py
+$(REFERENCE:%=build/magic/%.spice): build/magic/%.spice: build/gds/%.gds build/lef/%.lef
+	$(SIGNOFF) extract signoff/pd2nw.toml -D rs_int_zero= --to build/magic $*
+
+build/extracted_rs0/%.spice: build/magic/%.spice bench/zero_rs_int.py
 	@mkdir -p $(@D)
 	python3 bench/zero_rs_int.py $< $@
 

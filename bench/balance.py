@@ -6,13 +6,17 @@ import argparse
 import sys
 
 import benchlib
+import transfer
 
 LOAD_STAGES    = 4
 EDGE_START_S   = 0.2e-9
 EDGE_RAMP_S    = 0.1e-9
-STOP_S         = 20e-9
-MAX_STEP_S     = 5e-12
-POINT_BUDGET   = 100000
+WINDOW_S       = 40e-9
+STEPS_IN_WINDOW = 4000
+POINT_BUDGET   = 200000
+
+# time, then the columns of WAVES in this order
+WAVES = ["v(in_rise)", "v(out_rise)", "v(in_fall)", "v(out_fall)", "i(VACLKP_DUT)", "i(VSENSE)"]
 
 
 def mismatch_pct(rise, fall):
@@ -23,92 +27,215 @@ def mismatch_pct(rise, fall):
 
 
 #------------------------------------------------------------------------------
+# Waveforms
+#------------------------------------------------------------------------------
+
+def crossing(times, values, level, direction, start, what):
+    """First time at or after start where values pass level going up ("rise") or down ("fall")."""
+    if direction not in ("rise", "fall"):
+        raise ValueError(f"direction must be rise or fall, not {direction}")
+    if len(times) != len(values) or len(times) < 2:
+        raise benchlib.BenchError(f"{what}: waveform has {len(times)} times and {len(values)} values")
+
+    sign = 1.0 if direction == "rise" else -1.0
+    for index in range(1, len(times)):
+        if times[index] < start:
+            continue
+        before, after = sign * (values[index - 1] - level), sign * (values[index] - level)
+        if before < 0 <= after:
+            share = before / (before - after)
+            return times[index - 1] + share * (times[index] - times[index - 1])
+    raise benchlib.BenchError(f"{what} does not {direction} through {level:.4g} V within the window "
+                              f"{start * 1e9:.4g} ns to {times[-1] * 1e9:.4g} ns")
+
+
+def charge(times, currents, start, stop):
+    """Trapezoidal integral of currents from start to stop."""
+    if not start < stop:
+        raise ValueError(f"charge interval {start} s to {stop} s is empty")
+    total = 0.0
+    for index in range(1, len(times)):
+        left, right = max(times[index - 1], start), min(times[index], stop)
+        if right <= left:
+            continue
+        span = times[index] - times[index - 1]
+        at_left = currents[index - 1] + (left - times[index - 1]) / span * (currents[index] - currents[index - 1])
+        at_right = currents[index - 1] + (right - times[index - 1]) / span * (currents[index] - currents[index - 1])
+        total += 0.5 * (at_left + at_right) * (right - left)
+    return total
+
+
+def settled(times, values, start, what):
+    """Time at which values, after start, have made 90% of their step to the last sample."""
+    first = next((value for time, value in zip(times, values) if time >= start), None)
+    if first is None:
+        raise benchlib.BenchError(f"{what}: the waveform ends before {start * 1e9:.4g} ns")
+    step = values[-1] - first
+    if step == 0:
+        raise benchlib.BenchError(f"{what} does not move within the window {start * 1e9:.4g} ns to {times[-1] * 1e9:.4g} ns")
+    return crossing(times, values, first + 0.9 * step, "rise" if step > 0 else "fall", start, what)
+
+
+#------------------------------------------------------------------------------
 # Deck
 #------------------------------------------------------------------------------
 
 def edge_copy(cell, ports, bias, tag, source):
+    """Driver, device under test and four loads; the rise copy's DUT has its own ACLKP and an output sense."""
+    dut = {**bias, "A": f"in_{tag}", "Y": f"out_{tag}"}
     lines = [f"* {tag} copy",
              f"VSRC_{tag} src_{tag} 0 {source}",
-             benchlib.instance(f"DRV_{tag}", cell, ports, {**bias, "A": f"src_{tag}", "Y": f"in_{tag}"}),
-             benchlib.instance(f"DUT_{tag}", cell, ports, {**bias, "A": f"in_{tag}", "Y": f"out_{tag}"})]
-    for load in range(1, LOAD_STAGES + 1):
-        nets = {**bias, "A": f"out_{tag}", "Y": f"load{load}_{tag}"}
-        lines.append(benchlib.instance(f"LOAD{load}_{tag}", cell, ports, nets))
+             benchlib.instance(f"DRV_{tag}", cell, ports, {**bias, "A": f"src_{tag}", "Y": f"in_{tag}"})]
+    load = f"out_{tag}"
+    if tag == "rise":
+        dut["ACLKP"] = "aclkp_dut"
+        load = "load_rise"
+        lines += ["VACLKP_DUT aclkp_dut 0 {vdd}",
+                  "VSENSE out_rise load_rise 0"]
+    lines.append(benchlib.instance(f"DUT_{tag}", cell, ports, dut))
+    for stage in range(1, LOAD_STAGES + 1):
+        nets = {**bias, "A": load, "Y": f"load{stage}_{tag}"}
+        lines.append(benchlib.instance(f"LOAD{stage}_{tag}", cell, ports, nets))
     return lines
 
 
-def build_deck(cell, ports, environment, netlist, vdd):
+def build_deck(cell, edge_cell, ports, environment, netlists, vdd, window=WINDOW_S,
+               curve="curve.txt", waves="waves.txt"):
+    """One run: the DC curve of cell for the swing, then both edges of edge_cell."""
     bias = {"ACLKP": "aclkp", "ACLKN": "aclkn", "VPWR": "vpwr", "VPB": "vpwr",
             "VGND": "vgnd", "VNB": "vnb"}
     ramp_end = EDGE_START_S + EDGE_RAMP_S
-    rising = f"pwl(0 0 {EDGE_START_S:.6g} 0 {ramp_end:.6g} {vdd})"
-    falling = f"pwl(0 {vdd} {EDGE_START_S:.6g} {vdd} {ramp_end:.6g} 0)"
-    half = vdd / 2
+    rising = f"pwl(0 0 {EDGE_START_S:.6g} 0 {ramp_end:.6g} {{vdd}})"
+    falling = f"pwl(0 {{vdd}} {EDGE_START_S:.6g} {{vdd}} {ramp_end:.6g} 0)"
+    points = round(vdd / transfer.SWEEP_STEP_V)
+    step = window / STEPS_IN_WINDOW
 
     # The rise copy's source rises, so its DUT input falls and its output rises.
     # Both copies share one transient and each starts from its own operating point.
     lines = [f"* balance_{cell} {environment.corner}",
              f".include {environment.header}",
-             f".include {netlist}",
+             *[f".include {netlist}" for netlist in netlists],
              "",
              "* DC mode bias",
-             f"VACLKP aclkp 0 {vdd}",
+             "VACLKP aclkp 0 {vdd}",
              "VACLKN aclkn 0 0",
-             f"VVPWR  vpwr  0 {vdd}",
+             "VVPWR  vpwr  0 {vdd}",
              "VVGND  vgnd  0 0",
              "VVNB   vnb   0 0",
              "",
-             *edge_copy(cell, ports, bias, "rise", rising),
+             "* single stage for the stated swing",
+             "VIN dc_in 0 0",
+             benchlib.instance("SWING", cell, ports, {**bias, "A": "dc_in", "Y": "dc_out"}),
              "",
-             *edge_copy(cell, ports, bias, "fall", falling),
+             *edge_copy(edge_cell, ports, bias, "rise", rising),
+             "",
+             *edge_copy(edge_cell, ports, bias, "fall", falling),
              "",
              benchlib.control_block(
+                 "set wr_singlescale",
+                 f"dc VIN 0 {vdd} {vdd / points:.9g}",
+                 f"wrdata {curve} v(dc_out)",
                  f"stop after {POINT_BUDGET}",
-                 f"tran {MAX_STEP_S:.6g} {STOP_S:.6g} 0 {MAX_STEP_S:.6g}",
+                 f"tran {step:.6g} {window:.6g} 0 {step:.6g}",
+                 f"wrdata {waves} " + " ".join(WAVES),
                  "let sim_end = time[length(time) - 1]",
-                 "print sim_end",
-                 f"meas tran rise_s trig v(in_rise) val={half} fall=1 targ v(out_rise) val={half} rise=1",
-                 f"meas tran fall_s trig v(in_fall) val={half} rise=1 targ v(out_fall) val={half} fall=1"),
+                 "print sim_end"),
              ".end"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n", points + 1
+
+
+def pnp_copy(text, cell):
+    """The netlist with the kit PNP in each pd2nw's place, under the name CELL_pnp."""
+    replaced, count = benchlib.replace_pd2nw_with_pnp(text)
+    return benchlib.rename_subckt(replaced, cell, f"{cell}_pnp"), count
+
+
+#------------------------------------------------------------------------------
+# Figures
+#------------------------------------------------------------------------------
+
+def figures(curve_rows, wave_rows, vdd):
+    vin = [row[0] for row in curve_rows]
+    vout = [row[1] for row in curve_rows]
+    swing = transfer.choose_swing(vin, vout)
+    middle = (swing.low + swing.high) / 2
+
+    columns = list(zip(*wave_rows))
+    times = list(columns[0])
+    in_rise, out_rise, in_fall, out_fall, aclkp_current, sense = columns[1:]
+    rise = (crossing(times, out_rise, middle, "rise", EDGE_START_S, "the rising output")
+            - crossing(times, in_rise, middle, "fall", EDGE_START_S, "the falling input"))
+    fall = (crossing(times, out_fall, middle, "fall", EDGE_START_S, "the falling output")
+            - crossing(times, in_fall, middle, "rise", EDGE_START_S, "the rising input"))
+
+    # ngspice counts source current positive into the + node, so ACLKP delivers
+    # charge as negative current and the sense source passes it as positive.
+    # Both are taken from the input edge until the output has made 90% of its
+    # step, because the static current of the new state would otherwise add
+    # for as long as the window lasts.
+    done = settled(times, out_rise, EDGE_START_S, "the rising output")
+    drawn = -charge(times, aclkp_current, EDGE_START_S, done)
+    delivered = charge(times, sense, EDGE_START_S, done)
+    if not drawn > 0:
+        raise benchlib.BenchError(f"ACLKP delivered {drawn:.4g} C on the rising output, so no share can be taken")
+    return {
+        "rise_ps":          rise * 1e12,
+        "fall_ps":          fall * 1e12,
+        "mismatch_pct":     mismatch_pct(rise, fall),
+        "middle_v":         middle,
+        "low_share":        swing.low / vdd,
+        "high_share":       swing.high / vdd,
+        "aclkp_charge_fc":  drawn * 1e15,
+        "rise_90_ps":       (done - EDGE_START_S) * 1e12,
+        "output_charge_fc": delivered * 1e15,
+        "output_share":     delivered / drawn,
+    }
 
 
 #------------------------------------------------------------------------------
 # Bench
 #------------------------------------------------------------------------------
 
-def run(cell, pnp):
+def run(cell, pnp, window):
     environment = benchlib.environment()
     text = environment.netlist.read_text()
     ports = benchlib.subckt_ports(text, cell)
-    netlist = environment.netlist
+    netlists = [environment.netlist]
+    edge_cell = cell
+    name = f"balance_{cell}"
     if pnp:
-        replaced, _ = benchlib.replace_pd2nw_with_pnp(text)
-        netlist = environment.directory / f"{cell}.pnp.spice"
-        netlist.write_text(replaced)
+        replaced, _ = pnp_copy(text, cell)
+        copy = environment.directory / f"{cell}.pnp.spice"
+        copy.write_text(replaced)
+        netlists.append(copy)
+        edge_cell = f"{cell}_pnp"
+        name = f"substrate_{cell}"
 
-    deck = build_deck(cell, ports, environment, netlist, environment.vdd)
-    name = f"balance_{cell}" + ("_pnp" if pnp else "")
+    curve = environment.directory / f"{name}.curve.txt"
+    waves = environment.directory / f"{name}.waves.txt"
+    for path in (curve, waves):
+        path.unlink(missing_ok=True)
+    deck, points = build_deck(cell, edge_cell, ports, environment, netlists, environment.vdd,
+                              window, curve.name, waves.name)
     output = benchlib.run_deck(deck, name, environment.directory)
-    benchlib.check_reached(output, "sim_end", STOP_S, name)
+    benchlib.check_reached(output, "sim_end", window, name)
 
-    delays = benchlib.parse_figures(output, ["rise_s", "fall_s"])
-    rise = delays["rise_s"]
-    fall = delays["fall_s"]
-    benchlib.print_figures({
-        "rise_ps":      rise * 1e12,
-        "fall_ps":      fall * 1e12,
-        "mismatch_pct": mismatch_pct(rise, fall),
-    })
+    curve_rows = benchlib.read_columns(curve, 2)
+    if len(curve_rows) != points:
+        raise benchlib.BenchError(f"curve holds {len(curve_rows)} points, the sweep has {points}")
+    wave_rows = benchlib.read_columns(waves, 1 + len(WAVES))
+    benchlib.print_figures(figures(curve_rows, wave_rows, environment.vdd))
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="delay balance bench of one cell")
     parser.add_argument("cell")
     parser.add_argument("--pnp", action="store_true",
-                        help="put the kit PNP in place of every pd2nw junction")
+                        help="edges with the kit PNP in place of every pd2nw junction")
+    parser.add_argument("--window", type=float, default=WINDOW_S,
+                        help=f"transient window in seconds (default {WINDOW_S:g})")
     options = parser.parse_args(arguments)
-    return benchlib.command("balance", lambda: run(options.cell, options.pnp))
+    return benchlib.command("balance", lambda: run(options.cell, options.pnp, options.window))
 
 
 if __name__ == "__main__":

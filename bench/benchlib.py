@@ -239,6 +239,24 @@ def subckt_ports(text, cell):
     raise BenchError(f"netlist holds no subcircuit {cell}")
 
 
+def rename_subckt(text, cell, name):
+    """The netlist with subcircuit cell renamed, on its .subckt and .ends lines."""
+    output = []
+    found = False
+    for line in text.splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == cell:
+            line = line.replace(cell, name, 1)
+            found = True
+        elif keyword == ".ends" and len(fields) > 1 and fields[1] == cell:
+            line = line.replace(cell, name, 1)
+        output.append(line)
+    if not found:
+        raise BenchError(f"netlist holds no subcircuit {cell}")
+    return "\n".join(output) + "\n"
+
+
 def instance(name, cell, ports, nets):
     """Return an X line that connects each port by name, in the netlist's order."""
     unconnected = [port for port in ports if port not in nets]

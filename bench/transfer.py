@@ -13,6 +13,23 @@ SWEEP_STEP_V = 0.001
 CHAIN_STAGES = 6
 MARGIN_V     = 0.05
 
+# transient chain at the stated levels (design review, R9)
+STEP_AT_S    = 1e-9
+STEP_RAMP_S  = 0.1e-9
+READ_AFTER_S = (10e-9, 50e-9)
+CHAIN_MAX_STEP_S = 20e-12
+CHAIN_BUDGET = 200000
+
+BIAS = {"ACLKP": "aclkp", "ACLKN": "aclkn", "VPWR": "vpwr", "VPB": "vpwr",
+        "VGND": "vgnd", "VNB": "vnb"}
+
+DC_BIAS = ["* DC mode bias",
+           "VACLKP aclkp 0 {vdd}",
+           "VACLKN aclkn 0 0",
+           "VVPWR  vpwr  0 {vdd}",
+           "VVGND  vgnd  0 0",
+           "VVNB   vnb   0 0"]
+
 
 @dataclass(frozen=True)
 class Swing:
@@ -99,41 +116,85 @@ def value_at(vin, vout, point):
 #------------------------------------------------------------------------------
 
 def build_deck(cell, ports, environment, netlist, vdd, curve="curve.txt"):
-    bias = {"ACLKP": "aclkp", "ACLKN": "aclkn", "VPWR": "vpwr", "VPB": "vpwr",
-            "VGND": "vgnd", "VNB": "vnb"}
-
+    """DC curve of one stage on its own ACLKP, and the DC levels of a chain of six."""
     lines = [f"* transfer_{cell} {environment.corner}",
              f".include {environment.header}",
              f".include {netlist}",
              "",
-             "* DC mode bias",
-             f"VACLKP aclkp 0 {vdd}",
-             "VACLKN aclkn 0 0",
-             f"VVPWR  vpwr  0 {vdd}",
-             "VVGND  vgnd  0 0",
-             "VVNB   vnb   0 0",
+             *DC_BIAS,
              "",
              "* single stage",
              "VIN in 0 0",
-             benchlib.instance("DUT", cell, ports, {**bias, "A": "in", "Y": "out"}),
+             "VACLKP_DUT aclkp_dut 0 {vdd}",
+             benchlib.instance("DUT", cell, ports, {**BIAS, "ACLKP": "aclkp_dut", "A": "in", "Y": "out"}),
              "",
              "* chain",
              "VCHAIN c0 0 0"]
     for stage in range(1, CHAIN_STAGES + 1):
-        nets = {**bias, "A": f"c{stage - 1}", "Y": f"c{stage}"}
+        nets = {**BIAS, "A": f"c{stage - 1}", "Y": f"c{stage}"}
         lines.append(benchlib.instance(f"C{stage}", cell, ports, nets))
 
+    # The DUT's ACLKP current along the sweep gives its static current at the
+    # stated levels.
     points = round(vdd / SWEEP_STEP_V)
     lines += ["",
               benchlib.control_block(
+                  "set wr_singlescale",
                   f"dc VIN 0 {vdd} {vdd / points:.9g}",
-                  f"wrdata {curve} v(out)",
+                  f"wrdata {curve} v(out) i(VACLKP_DUT)",
                   f"dc VCHAIN 0 {vdd} {vdd}",
                   f"let chain_low_v = v(c{CHAIN_STAGES})[0]",
                   f"let chain_high_v = v(c{CHAIN_STAGES})[1]",
                   "print chain_low_v chain_high_v"),
               ".end"]
     return "\n".join(lines) + "\n", points + 1
+
+
+def chain_deck(cell, ports, environment, netlist, low, high):
+    """Two chains of six driven by a step between low and high, one up and one down."""
+    ramp_end = STEP_AT_S + STEP_RAMP_S
+    stop = STEP_AT_S + max(READ_AFTER_S)
+    lines = [f"* chain_{cell} {environment.corner}",
+             f".include {environment.header}",
+             f".include {netlist}",
+             "",
+             *DC_BIAS,
+             ""]
+    for tag, start, end in (("up", low, high), ("down", high, low)):
+        lines.append(f"VSTEP_{tag} {tag}0 0 pwl(0 {start:.6g} {STEP_AT_S:.6g} {start:.6g} {ramp_end:.6g} {end:.6g})")
+        for stage in range(1, CHAIN_STAGES + 1):
+            nets = {**BIAS, "A": f"{tag}{stage - 1}", "Y": f"{tag}{stage}"}
+            lines.append(benchlib.instance(f"{tag.upper()}{stage}", cell, ports, nets))
+        lines.append("")
+
+    reads = []
+    names = []
+    for after in READ_AFTER_S:
+        at = STEP_AT_S + after
+        for tag in ("up", "down"):
+            for stage in (1, CHAIN_STAGES):
+                name = f"{tag}_stage{stage}_{after * 1e9:.0f}ns"
+                reads.append(f"meas tran {name} find v({tag}{stage}) at={at:.6g}")
+                names.append(name)
+    lines += [benchlib.control_block(
+                  f"stop after {CHAIN_BUDGET}",
+                  f"tran {CHAIN_MAX_STEP_S:.6g} {stop:.6g} 0 {CHAIN_MAX_STEP_S:.6g}",
+                  "let sim_end = time[length(time) - 1]",
+                  "print sim_end",
+                  *reads),
+              ".end"]
+    return "\n".join(lines) + "\n", names, stop
+
+
+def chain_figures(levels, vdd):
+    """Step levels as shares of VDD, named by the level each output heads for."""
+    figures = {}
+    for name, value in levels.items():
+        tag, stage, after = name.split("_")
+        # Stage 1 inverts the step and stage 6 follows it.
+        heads_high = (tag == "up") == (stage == f"stage{CHAIN_STAGES}")
+        figures[f"{stage}_{'high' if heads_high else 'low'}_{after}_share"] = value / vdd
+    return figures
 
 
 #------------------------------------------------------------------------------
@@ -158,14 +219,16 @@ def run(cell, pnp):
     deck, points = build_deck(cell, ports, environment, netlist, vdd, curve.name)
     output = benchlib.run_deck(deck, name, environment.directory)
 
-    rows = benchlib.read_columns(curve, 2)
+    rows = benchlib.read_columns(curve, 3)
     if len(rows) != points:
         raise benchlib.BenchError(f"curve holds {len(rows)} points, the sweep has {points}")
     vin = [row[0] for row in rows]
     vout = [row[1] for row in rows]
+    current = [row[2] for row in rows]
     chain = benchlib.parse_figures(output, ["chain_low_v", "chain_high_v"])
     swing = choose_swing(vin, vout)
 
+    # ngspice counts source current positive into the + node.
     figures = {
         "y_at_0":        vout[0],
         "y_at_half":     value_at(vin, vout, vdd / 2),
@@ -182,7 +245,14 @@ def run(cell, pnp):
         "margin_mv":     swing.margin * 1e3,
         "y_at_low_v":    value_at(vin, vout, swing.low),
         "y_at_high_v":   value_at(vin, vout, swing.high),
+        "aclkp_static_at_low_na":  -value_at(vin, current, swing.low) * 1e9,
+        "aclkp_static_at_high_na": -value_at(vin, current, swing.high) * 1e9,
     }
+
+    deck, names, stop = chain_deck(cell, ports, environment, netlist, swing.low, swing.high)
+    output = benchlib.run_deck(deck, f"{name}_chain", environment.directory)
+    benchlib.check_reached(output, "sim_end", stop, f"{name}_chain")
+    figures.update(chain_figures(benchlib.parse_figures(output, names), vdd))
     if pnp:
         figures["pnp_junctions"] = junctions
     benchlib.print_figures(figures)

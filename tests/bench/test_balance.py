@@ -12,6 +12,9 @@ import benchlib
 
 ROOT = Path(__file__).resolve().parents[2]
 
+FIGURES = ["rise_ps", "fall_ps", "mismatch_pct", "middle_v", "low_share", "high_share",
+           "aclkp_charge_fc", "rise_90_ps", "output_charge_fc", "output_share"]
+
 
 #------------------------------------------------------------------------------
 # Mismatch
@@ -33,33 +36,188 @@ def test_delay_that_is_not_positive_is_an_error(rise, fall):
 
 
 #------------------------------------------------------------------------------
+# Crossings
+#------------------------------------------------------------------------------
+
+TIMES = [0.0, 1e-9, 2e-9, 3e-9, 4e-9]
+
+
+def test_rising_crossing_is_interpolated():
+    assert balance.crossing(TIMES, [0.0, 0.0, 0.4, 1.2, 1.2], 0.8, "rise", 0.0, "y") == pytest.approx(2.5e-9)
+
+
+def test_falling_crossing_is_interpolated():
+    assert balance.crossing(TIMES, [1.2, 1.2, 0.8, 0.0, 0.0], 0.2, "fall", 0.0, "y") == pytest.approx(2.75e-9)
+
+
+def test_crossing_before_the_start_is_skipped():
+    values = [0.0, 1.0, 0.0, 1.0, 1.0]
+    assert balance.crossing(TIMES, values, 0.5, "rise", 1.5e-9, "y") == pytest.approx(2.5e-9)
+
+
+def test_crossing_in_the_wrong_direction_does_not_count():
+    with pytest.raises(benchlib.BenchError, match="does not fall"):
+        balance.crossing(TIMES, [0.0, 0.0, 0.4, 1.2, 1.2], 0.8, "fall", 0.0, "y")
+
+
+def test_edge_just_short_of_the_level_fails_with_the_window():
+    with pytest.raises(benchlib.BenchError) as failure:
+        balance.crossing(TIMES, [0.0, 0.0, 0.4, 0.799, 0.799], 0.8, "rise", 0.2e-9, "the rising output")
+    message = str(failure.value)
+    assert "within the window 0.2 ns to 4 ns" in message
+    assert "0.799" not in message
+
+
+def test_edge_that_ends_on_the_level_counts():
+    assert balance.crossing(TIMES, [0.0, 0.0, 0.4, 0.8, 0.8], 0.8, "rise", 0.0, "y") == pytest.approx(3e-9)
+
+
+@pytest.mark.parametrize("times, values", [([0.0, 1e-9], [0.0]), ([0.0], [0.0])])
+def test_garbled_waveform_is_an_error(times, values):
+    with pytest.raises(benchlib.BenchError, match="waveform has"):
+        balance.crossing(times, values, 0.5, "rise", 0.0, "y")
+
+
+def test_unknown_direction_is_an_error():
+    with pytest.raises(ValueError, match="rise or fall"):
+        balance.crossing(TIMES, [0.0] * 5, 0.5, "up", 0.0, "y")
+
+
+#------------------------------------------------------------------------------
+# Charge and settling
+#------------------------------------------------------------------------------
+
+def test_constant_current_gives_current_times_time():
+    assert balance.charge(TIMES, [2e-6] * 5, 0.5e-9, 3.5e-9) == pytest.approx(6e-15)
+
+
+def test_ramp_current_is_integrated_by_trapezoids():
+    # i = t * 1 A/ns: the integral from 1 ns to 3 ns is (9 - 1) / 2 nC.
+    currents = [time * 1e9 for time in TIMES]
+    assert balance.charge(TIMES, currents, 1e-9, 3e-9) == pytest.approx(4e-9)
+    assert balance.charge(TIMES, currents, 1.5e-9, 2.5e-9) == pytest.approx(2e-9)
+
+
+def test_empty_charge_interval_is_an_error():
+    with pytest.raises(ValueError, match="empty"):
+        balance.charge(TIMES, [1.0] * 5, 2e-9, 2e-9)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.2, 0.2, 0.6, 1.2, 1.2], 2.0 + 0.5 / 0.6),
+    ([1.2, 1.2, 0.8, 0.2, 0.2], 2.0 + 0.5 / 0.6),
+])
+def test_settling_is_90_percent_of_the_step(values, expected):
+    assert balance.settled(TIMES, values, 0.5e-9, "y") == pytest.approx(expected * 1e-9)
+
+
+def test_output_that_does_not_move_is_an_error():
+    with pytest.raises(benchlib.BenchError, match="does not move"):
+        balance.settled(TIMES, [0.3] * 5, 0.5e-9, "y")
+
+
+#------------------------------------------------------------------------------
+# Figures from waveforms
+#------------------------------------------------------------------------------
+
+def synthetic(rise_at, fall_at):
+    """Curve with the swing 0.4 to 0.6 V (middle 0.5 V) and edges whose outputs cross it at rise_at and fall_at ns."""
+    curve = [[0.0, 1.0], [0.4, 0.651], [0.6, 0.349], [1.0, 0.0]]
+    rows = []
+    for step in range(0, 401):
+        time = step * 0.1e-9
+        in_rise = 1.0 if step < 10 else 0.0
+        in_fall = 1.0 - in_rise
+        out_rise = 0.0 if step < round(rise_at * 10) else 1.0
+        out_fall = 1.0 if step < round(fall_at * 10) else 0.0
+        aclkp = -1e-6 if 10 <= step <= 110 else 0.0
+        sense = 0.5e-6 if 10 <= step <= 110 else 0.0
+        rows.append([time, in_rise, out_rise, in_fall, out_fall, aclkp, sense])
+    return curve, rows
+
+
+@pytest.mark.parametrize("rise_at, fall_at", [(4.0, 3.0), (3.0, 4.0)])
+def test_delays_follow_their_own_edges_in_both_orders(rise_at, fall_at):
+    curve, rows = synthetic(rise_at, fall_at)
+    figures = balance.figures(curve, rows, 1.0)
+    assert figures["middle_v"] == pytest.approx(0.5)
+    # Each step is one sample of 0.1 ns, crossed halfway.
+    assert figures["rise_ps"] == pytest.approx((rise_at - 1.0) * 1e3, abs=1)
+    assert figures["fall_ps"] == pytest.approx((fall_at - 1.0) * 1e3, abs=1)
+
+
+def test_charge_and_share_by_hand():
+    curve, rows = synthetic(4.0, 3.0)
+    figures = balance.figures(curve, rows, 1.0)
+    # The output steps between 3.9 and 4 ns, so its 90% point is 3.99 ns, and
+    # 1 uA flows from 0.95 ns on average.
+    assert figures["rise_90_ps"] == pytest.approx(3790, abs=1)
+    assert figures["aclkp_charge_fc"] == pytest.approx(3.04, rel=0.001)
+    assert figures["output_share"] == pytest.approx(0.5, rel=0.02)
+
+
+def test_output_that_never_crosses_fails():
+    curve, rows = synthetic(50.0, 3.0)
+    with pytest.raises(benchlib.BenchError, match="rising output does not rise .* within the window"):
+        balance.figures(curve, rows, 1.0)
+
+
+#------------------------------------------------------------------------------
 # Deck
 #------------------------------------------------------------------------------
 
 def test_deck_has_driver_dut_and_four_loads_per_edge(tt_corner, cell_netlist):
     environment = benchlib.environment({**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)})
     ports = benchlib.subckt_ports(cell_netlist.read_text(), "aqs_pd2nw_inv_1")
-    deck = balance.build_deck("aqs_pd2nw_inv_1", ports, environment, cell_netlist, 1.8)
+    deck, points = balance.build_deck("aqs_pd2nw_inv_1", "aqs_pd2nw_inv_1", ports, environment, [cell_netlist], 1.8)
+    assert points == 1801
     for tag in ("rise", "fall"):
         assert f"XDRV_{tag} src_{tag} aclkn aclkp vgnd vnb vpwr in_{tag} aqs_pd2nw_inv_1" in deck
-        assert f"XDUT_{tag} in_{tag} aclkn aclkp vgnd vnb vpwr out_{tag} aqs_pd2nw_inv_1" in deck
-        assert deck.count(f"aqs_pd2nw_inv_1\n") >= 6
-        assert f"XLOAD4_{tag} out_{tag}" in deck and f"XLOAD5_{tag}" not in deck
+        assert f"XLOAD4_{tag}" in deck and f"XLOAD5_{tag}" not in deck
+    assert "XDUT_rise in_rise aclkn aclkp_dut vgnd vnb vpwr out_rise aqs_pd2nw_inv_1" in deck
+    assert "XDUT_fall in_fall aclkn aclkp vgnd vnb vpwr out_fall aqs_pd2nw_inv_1" in deck
+    assert "VSENSE out_rise load_rise 0" in deck
+    assert "XLOAD1_rise load_rise" in deck
     assert "uic" not in deck and ".ic" not in deck
-    assert "val=0.9" in deck
-    assert "stop after" in deck
+    assert "stop after" in deck and "dc VIN 0 1.8" in deck
+
+
+def test_pnp_copy_takes_its_own_name(cell_netlist):
+    text, count = balance.pnp_copy(cell_netlist.read_text(), "aqs_pd2nw_inv_1")
+    assert count == 2
+    assert ".subckt aqs_pd2nw_inv_1_pnp " in text
+    assert "sky130_fd_pr__diode_pd2nw_05v5" not in text
 
 
 #------------------------------------------------------------------------------
-# Run
+# Run against a second simulation
 #------------------------------------------------------------------------------
 
-def test_printed_mismatch_follows_printed_delays(tt_corner, cell_netlist):
+def test_figures_agree_with_ngspice_measures(tmp_path, tt_corner, cell_netlist, monkeypatch):
     environment = {**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)}
     result = subprocess.run(["python3", "bench/balance.py", "aqs_pd2nw_inv_1"], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
-    figures = benchlib.parse_figures(result.stdout, ["rise_ps", "fall_ps", "mismatch_pct"])
-    assert figures["rise_ps"] > 0 and figures["fall_ps"] > 0
-    expected = balance.mismatch_pct(figures["rise_ps"], figures["fall_ps"])
-    assert figures["mismatch_pct"] == pytest.approx(expected, rel=1e-4)
+    figures = benchlib.parse_figures(result.stdout, FIGURES)
+    assert figures["mismatch_pct"] == pytest.approx(balance.mismatch_pct(figures["rise_ps"], figures["fall_ps"]),
+                                                    rel=1e-4)
+
+    # The bench's own deck, measured by ngspice at the bench's threshold and times.
+    run = Path(environment["SIGNOFF_DIR"])
+    deck = (run / "balance_aqs_pd2nw_inv_1.sp").read_text()
+    middle = figures["middle_v"]
+    done = balance.EDGE_START_S + figures["rise_90_ps"] * 1e-12
+    measures = [
+        f"meas tran rise_s trig v(in_rise) val={middle} fall=1 targ v(out_rise) val={middle} rise=1",
+        f"meas tran fall_s trig v(in_fall) val={middle} rise=1 targ v(out_fall) val={middle} fall=1",
+        f"meas tran qp integ i(VACLKP_DUT) from={balance.EDGE_START_S} to={done:.6g}",
+        f"meas tran qy integ i(VSENSE) from={balance.EDGE_START_S} to={done:.6g}",
+    ]
+    deck = deck.replace("let sim_end", "\n".join(measures) + "\nlet sim_end")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", tt_corner["SPICE_USERINIT_DIR"])
+    output = benchlib.run_deck(deck, "second", tmp_path / "second")
+    second = benchlib.parse_figures(output, ["rise_s", "fall_s", "qp", "qy"])
+    assert figures["rise_ps"] == pytest.approx(second["rise_s"] * 1e12, rel=0.01)
+    assert figures["fall_ps"] == pytest.approx(second["fall_s"] * 1e12, rel=0.01)
+    assert figures["aclkp_charge_fc"] == pytest.approx(-second["qp"] * 1e15, rel=0.01)
+    assert figures["output_share"] == pytest.approx(second["qy"] / -second["qp"], rel=0.01)

@@ -13,7 +13,10 @@ import transfer
 ROOT = Path(__file__).resolve().parents[2]
 
 FIGURES = ["y_at_0", "y_at_half", "y_at_vdd", "gain_max", "chain_low_v", "chain_high_v",
-           "low_v", "high_v", "low_share", "high_share", "margin_mv", "y_at_low_v", "y_at_high_v"]
+           "low_v", "high_v", "low_share", "high_share", "margin_mv", "y_at_low_v", "y_at_high_v",
+           "aclkp_static_at_low_na", "aclkp_static_at_high_na",
+           "stage1_low_10ns_share", "stage1_high_10ns_share", "stage6_low_10ns_share", "stage6_high_10ns_share",
+           "stage1_low_50ns_share", "stage1_high_50ns_share", "stage6_low_50ns_share", "stage6_high_50ns_share"]
 
 
 #------------------------------------------------------------------------------
@@ -128,10 +131,33 @@ def test_deck_holds_the_bias_and_a_chain_of_six(tt_corner, cell_netlist):
     ports = benchlib.subckt_ports(cell_netlist.read_text(), "aqs_pd2nw_inv_1")
     deck, points = transfer.build_deck("aqs_pd2nw_inv_1", ports, environment, cell_netlist, 1.8)
     assert points == 1801
-    assert "VACLKP aclkp 0 1.8" in deck and "VACLKN aclkn 0 0" in deck
+    assert "VACLKP aclkp 0 {vdd}" in deck and "VACLKN aclkn 0 0" in deck
+    assert "XDUT in aclkn aclkp_dut vgnd vnb vpwr out aqs_pd2nw_inv_1" in deck
     assert "XC6 c5 aclkn aclkp vgnd vnb vpwr c6 aqs_pd2nw_inv_1" in deck
     assert "XC7" not in deck
     assert "dc VIN 0 1.8 0.001" in deck
+
+
+def test_chain_deck_steps_between_the_levels(tt_corner, cell_netlist):
+    environment = benchlib.environment({**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)})
+    ports = benchlib.subckt_ports(cell_netlist.read_text(), "aqs_pd2nw_inv_1")
+    deck, names, stop = transfer.chain_deck("aqs_pd2nw_inv_1", ports, environment, cell_netlist, 0.7, 1.1)
+    assert "VSTEP_up up0 0 pwl(0 0.7 1e-09 0.7 1.1e-09 1.1)" in deck
+    assert "VSTEP_down down0 0 pwl(0 1.1 1e-09 1.1 1.1e-09 0.7)" in deck
+    assert "XUP6 up5 aclkn aclkp vgnd vnb vpwr up6 aqs_pd2nw_inv_1" in deck and "XUP7" not in deck
+    assert "meas tran up_stage6_50ns find v(up6) at=5.1e-08" in deck
+    assert stop == pytest.approx(51e-9)
+    assert len(names) == 8 and "uic" not in deck
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("up_stage1_10ns", "stage1_low_10ns_share"),
+    ("up_stage6_10ns", "stage6_high_10ns_share"),
+    ("down_stage1_50ns", "stage1_high_50ns_share"),
+    ("down_stage6_50ns", "stage6_low_50ns_share"),
+])
+def test_chain_levels_are_named_by_where_they_head(name, expected):
+    assert transfer.chain_figures({name: 0.9}, 1.8) == {expected: pytest.approx(0.5)}
 
 
 #------------------------------------------------------------------------------
@@ -170,3 +196,37 @@ def test_margin_agrees_with_a_second_simulation(tmp_path, tt_corner, cell_netlis
     output = benchlib.run_deck(deck, "margin", tmp_path)
     sides = benchlib.parse_figures(output, ["above", "below"])
     assert min(sides["above"], sides["below"]) == pytest.approx(figures["margin_mv"], abs=0.1)
+
+
+def test_static_current_and_chain_agree_with_a_second_simulation(tmp_path, tt_corner, cell_netlist, monkeypatch):
+    environment = {**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)}
+    figures = run_bench(environment)
+    low, high = figures["low_v"], figures["high_v"]
+
+    # Operating point of one stage at each level, and a plain chain stepped at 1 ns.
+    deck = "\n".join([
+        "* static current and chain check",
+        f".include {tt_corner['SIGNOFF_HEADER']}",
+        f".include {cell_netlist}",
+        "VACLKP aclkp 0 1.8",
+        "VPWR vpwr 0 1.8",
+        "VZERO zero 0 0",
+        f"VLOW low 0 {low}",
+        f"VHIGH high 0 {high}",
+        "VPLOW aclkp_low 0 1.8",
+        "VPHIGH aclkp_high 0 1.8",
+        "XLOW low zero aclkp_low zero zero vpwr out_low aqs_pd2nw_inv_1",
+        "XHIGH high zero aclkp_high zero zero vpwr out_high aqs_pd2nw_inv_1",
+        f"VSTEP s0 0 pwl(0 {low} 1n {low} 1.1n {high})",
+        *[f"XS{k} s{k - 1} zero aclkp zero zero vpwr s{k} aqs_pd2nw_inv_1" for k in range(1, 7)],
+        benchlib.control_block("op", "let at_low = -i(VPLOW) * 1e9", "let at_high = -i(VPHIGH) * 1e9",
+                               "print at_low at_high", "tran 20p 11n 0 20p",
+                               "meas tran first find v(s1) at=11n", "meas tran last find v(s6) at=11n"),
+        ".end"])
+    monkeypatch.setenv("SPICE_USERINIT_DIR", tt_corner["SPICE_USERINIT_DIR"])
+    output = benchlib.run_deck(deck, "second", tmp_path)
+    second = benchlib.parse_figures(output, ["at_low", "at_high", "first", "last"])
+    assert figures["aclkp_static_at_low_na"] == pytest.approx(second["at_low"], rel=0.01)
+    assert figures["aclkp_static_at_high_na"] == pytest.approx(second["at_high"], rel=0.01)
+    assert figures["stage1_low_10ns_share"] == pytest.approx(second["first"] / 1.8, rel=0.01)
+    assert figures["stage6_high_10ns_share"] == pytest.approx(second["last"] / 1.8, rel=0.01)
