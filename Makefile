@@ -16,6 +16,7 @@ CELLS     := $(LIBRARY) $(REFERENCE)
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 NETLIST   := $(REFERENCE:%=build/extracted_rs0/%.spice)
+ISLANDS   := $(REFERENCE:%=build/extracted_islands/%.spice)
 
 .PHONY: all gds lef extracted views test pytest signoff clean
 
@@ -37,9 +38,9 @@ build/lef/%.lef: build/gds/%.gds cells/%.spice layout/lefout.py
 	@mkdir -p $(@D)
 	$(PYTHON) layout/lefout.py $< cells/$*.spice -o $@
 
-# Magic's netlist of the reference cell, then rs_int=0 on each pd2nw
-# instance (hazard P2)
-extracted: $(NETLIST)
+# Magic's netlist of the reference cell, rs_int=0 on each pd2nw instance
+# (hazard P2), then a junction to the substrate for each n-well island
+extracted: $(NETLIST) $(ISLANDS)
 
 build/extracted/%.spice: build/gds/%.gds build/lef/%.lef
 	$(SIGNOFF) extract signoff/pd2nw.toml -D rs_int_zero= --to build/extracted $*
@@ -47,6 +48,10 @@ build/extracted/%.spice: build/gds/%.gds build/lef/%.lef
 build/extracted_rs0/%.spice: build/extracted/%.spice bench/zero_rs_int.py
 	@mkdir -p $(@D)
 	python3 bench/zero_rs_int.py $< $@
+
+build/extracted_islands/%.spice: build/extracted_rs0/%.spice build/gds/%.gds bench/islands.py bench/zero_rs_int.py
+	@mkdir -p $(@D)
+	$(PYTHON) bench/islands.py $< build/gds/$*.gds $@
 
 # committed copies of the generated views
 views: all
