@@ -39,7 +39,9 @@ build/lef/%.lef: build/gds/%.gds cells/%.spice layout/lefout.py
 	$(PYTHON) layout/lefout.py $< cells/$*.spice -o $@
 
 # Magic's netlist of the reference cell, rs_int=0 on each pd2nw instance
-# (hazard P2), then a junction to the substrate for each n-well island
+# (hazard P2), then a junction to the substrate for each n-well island.
+# signoff refuses the last as holding devices the schematic lacks, so it is
+# built only to prove that every island lands on one net.
 extracted: $(NETLIST) $(ISLANDS)
 
 build/extracted/%.spice: build/gds/%.gds build/lef/%.lef

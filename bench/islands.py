@@ -32,8 +32,9 @@ NSDM    = (93, 44)
 PSDM    = (94, 20)
 DIODE   = (81, 23)
 
-# label layers and the conductor that each one names
-LABELS = {(67, 5): LI1, (68, 5): MET1, (69, 5): MET2}
+# label and pin layers, and the conductor that each one names
+LABELS = {(67, 5): LI1, (68, 5): MET1, (69, 5): MET2,
+          (67, 16): LI1, (68, 16): MET1, (69, 16): MET2}
 
 # conductors in the order of the stack; each touches the next
 STACK = (TAP, LICON1, LI1, MCON, MET1, VIA, MET2)
