@@ -12,8 +12,12 @@ LOAD_STAGES    = 4
 EDGE_START_S   = 0.2e-9
 EDGE_RAMP_S    = 0.1e-9
 WINDOW_S       = 40e-9
-STEPS_IN_WINDOW = 4000
 POINT_BUDGET   = 200000
+
+# The fall through a PNP still takes nanoseconds while its rise takes a
+# microsecond, so a long window keeps a fine step.
+MAX_STEP_S     = (5e-12, 0.5e-9)
+STEPS_IN_WINDOW = 8000
 
 # time, then the columns of WAVES in this order
 WAVES = ["v(in_rise)", "v(out_rise)", "v(in_fall)", "v(out_fall)", "i(VACLKP_DUT)", "i(VSENSE)"]
@@ -108,7 +112,7 @@ def build_deck(cell, edge_cell, ports, environment, netlists, vdd, window=WINDOW
     rising = f"pwl(0 0 {EDGE_START_S:.6g} 0 {ramp_end:.6g} {{vdd}})"
     falling = f"pwl(0 {{vdd}} {EDGE_START_S:.6g} {{vdd}} {ramp_end:.6g} 0)"
     points = round(vdd / transfer.SWEEP_STEP_V)
-    step = window / STEPS_IN_WINDOW
+    step = min(max(window / STEPS_IN_WINDOW, MAX_STEP_S[0]), MAX_STEP_S[1])
 
     # The rise copy's source rises, so its DUT input falls and its output rises.
     # Both copies share one transient and each starts from its own operating point.
@@ -178,10 +182,9 @@ def figures(curve_rows, wave_rows, vdd):
     delivered = charge(times, sense, EDGE_START_S, done)
     if not drawn > 0:
         raise benchlib.BenchError(f"ACLKP delivered {drawn:.4g} C on the rising output, so no share can be taken")
-    return {
+    values = {
         "rise_ps":          rise * 1e12,
         "fall_ps":          fall * 1e12,
-        "mismatch_pct":     mismatch_pct(rise, fall),
         "middle_v":         middle,
         "low_share":        swing.low / vdd,
         "high_share":       swing.high / vdd,
@@ -191,19 +194,29 @@ def figures(curve_rows, wave_rows, vdd):
         "output_share":     delivered / drawn,
     }
 
+    # With a slow input edge the output can pass the middle before the input
+    # does; such a delay is printed as it is, and no mismatch is defined.
+    if rise > 0 and fall > 0:
+        values["mismatch_pct"] = mismatch_pct(rise, fall)
+    else:
+        print(f"no mismatch: the {'rise' if rise <= 0 else 'fall'} delay is not positive", file=sys.stderr)
+    return values
+
 
 #------------------------------------------------------------------------------
 # Bench
 #------------------------------------------------------------------------------
 
-def run(cell, pnp, window):
+def run(cell, pnp, window, islands):
     environment = benchlib.environment()
-    text = environment.netlist.read_text()
+    netlist, text = benchlib.bench_netlist(environment, cell, islands)
     ports = benchlib.subckt_ports(text, cell)
-    netlists = [environment.netlist]
+    netlists = [netlist]
     edge_cell = cell
     name = f"balance_{cell}"
     if pnp:
+        if islands:
+            text = benchlib.with_islands(text, islands)
         replaced, _ = pnp_copy(text, cell)
         copy = environment.directory / f"{cell}.pnp.spice"
         copy.write_text(replaced)
@@ -234,8 +247,10 @@ def main(arguments=None):
                         help="edges with the kit PNP in place of every pd2nw junction")
     parser.add_argument("--window", type=float, default=WINDOW_S,
                         help=f"transient window in seconds (default {WINDOW_S:g})")
+    parser.add_argument("--islands", metavar="GDS",
+                        help="add a junction to VNB for each n-well island drawn in GDS")
     options = parser.parse_args(arguments)
-    return benchlib.command("balance", lambda: run(options.cell, options.pnp, options.window))
+    return benchlib.command("balance", lambda: run(options.cell, options.pnp, options.window, options.islands))
 
 
 if __name__ == "__main__":

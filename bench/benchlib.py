@@ -239,6 +239,34 @@ def subckt_ports(text, cell):
     raise BenchError(f"netlist holds no subcircuit {cell}")
 
 
+def with_islands(text, gds, process=None):
+    """The netlist with a ps2nw junction for each n-well island drawn in gds.
+
+    signoff refuses such a netlist as its extraction, so the benches of a
+    pd2nw cell add the junctions themselves. With a process the junction
+    model of that corner is loaded ahead of the netlist.
+    """
+    import islands
+
+    try:
+        text, count = islands.add_junctions(text, gds, process)
+    except (islands.IslandError, islands.NetlistError) as error:
+        raise BenchError(f"island junctions from {gds}: {error}") from None
+    if count == 0:
+        raise BenchError(f"{gds} holds no n-well island")
+    return text
+
+
+def bench_netlist(environment, cell, gds):
+    """Path and text of the netlist a bench simulates: the given one, or a copy with island junctions."""
+    text = environment.netlist.read_text()
+    if not gds:
+        return environment.netlist, text
+    path = environment.directory / f"{cell}.islands.spice"
+    path.write_text(with_islands(text, gds, environment.process))
+    return path, text
+
+
 def rename_subckt(text, cell, name):
     """The netlist with subcircuit cell renamed, on its .subckt and .ends lines."""
     output = []

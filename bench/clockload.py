@@ -195,9 +195,10 @@ def build_deck(cell, ports, header, netlist, corner):
 # Bench
 #------------------------------------------------------------------------------
 
-def measure(cell, environment):
-    ports = benchlib.subckt_ports(environment.netlist.read_text(), cell)
-    deck = build_deck(cell, ports, environment.header, environment.netlist, environment.corner)
+def measure(cell, environment, islands=None):
+    netlist, text = benchlib.bench_netlist(environment, cell, islands)
+    ports = benchlib.subckt_ports(text, cell)
+    deck = build_deck(cell, ports, environment.header, netlist, environment.corner)
     name = f"clockload_{cell}"
     output = benchlib.run_deck(deck, name, environment.directory)
     benchlib.check_reached(output, "sim_end", times()[-1], name)
@@ -234,11 +235,13 @@ def figures(loads, limits, mismatch):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="clock capacitance bench of one cell")
     parser.add_argument("cell")
+    parser.add_argument("--islands", metavar="GDS",
+                        help="add a junction to VNB for each n-well island drawn in GDS")
     options = parser.parse_args(arguments)
 
     def run():
         limits = read_limits()
-        loads, mismatch = measure(options.cell, benchlib.environment())
+        loads, mismatch = measure(options.cell, benchlib.environment(), options.islands)
         benchlib.print_figures(figures(loads, limits, mismatch))
 
     return benchlib.command("clockload", run)

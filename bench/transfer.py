@@ -201,13 +201,14 @@ def chain_figures(levels, vdd):
 # Bench
 #------------------------------------------------------------------------------
 
-def run(cell, pnp):
+def run(cell, pnp, islands):
     environment = benchlib.environment()
-    text = environment.netlist.read_text()
+    netlist, text = benchlib.bench_netlist(environment, cell, islands)
     ports = benchlib.subckt_ports(text, cell)
-    netlist = environment.netlist
     junctions = 0
     if pnp:
+        if islands:
+            text = benchlib.with_islands(text, islands, environment.process)
         replaced, junctions = benchlib.replace_pd2nw_with_pnp(text)
         netlist = environment.directory / f"{cell}.pnp.spice"
         netlist.write_text(replaced)
@@ -263,8 +264,10 @@ def main(arguments=None):
     parser.add_argument("cell")
     parser.add_argument("--pnp", action="store_true",
                         help="put the kit PNP in place of every pd2nw junction")
+    parser.add_argument("--islands", metavar="GDS",
+                        help="add a junction to VNB for each n-well island drawn in GDS")
     options = parser.parse_args(arguments)
-    return benchlib.command("transfer", lambda: run(options.cell, options.pnp))
+    return benchlib.command("transfer", lambda: run(options.cell, options.pnp, options.islands))
 
 
 if __name__ == "__main__":

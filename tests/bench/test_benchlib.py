@@ -279,3 +279,21 @@ def test_pnp_multiplier_scales_the_emitter_current(tmp_path, tt_corner, monkeypa
     monkeypatch.setenv("SPICE_USERINIT_DIR", tt_corner["SPICE_USERINIT_DIR"])
     output = benchlib.run_deck(deck, "pnp", tmp_path)
     assert benchlib.parse_figures(output, ["ratio"])["ratio"] == pytest.approx(2.59516, rel=1e-3)
+
+
+#------------------------------------------------------------------------------
+# Island junctions
+#------------------------------------------------------------------------------
+
+def test_islands_of_a_missing_gds_are_an_error(tmp_path):
+    text = (ROOT / "tests" / "cases" / "islands" / "aqs_pd2nw_inv_1.spice").read_text()
+    with pytest.raises(benchlib.BenchError, match="island junctions from"):
+        benchlib.with_islands(text, tmp_path / "none.gds", "tt")
+
+
+def test_bench_netlist_without_islands_is_the_given_one(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt c A VNB\n.ends\n")
+    environment = benchlib.Environment(directory=tmp_path, header=netlist, netlist=netlist, vdd=1.8,
+                                       temp=25, corner="tt_025C_1v80", process="tt")
+    assert benchlib.bench_netlist(environment, "c", None) == (netlist, ".subckt c A VNB\n.ends\n")

@@ -44,12 +44,16 @@ def gmin_of(config):
     return benchlib.parse_number(found[0], "gmin")
 
 
+def expand(config, text):
+    """text with the configuration's [vars] put in, as signoff does."""
+    for name, value in sorted(config.get("vars", {}).items(), key=lambda item: -len(item[0])):
+        text = text.replace(f"${name}", value)
+    return text
+
+
 def signed_netlist(config, cell):
     """The netlist that signoff simulates for cell: `extracted`, else signoff extract's."""
-    library = config.get("library", {})
-    path = library.get("extracted", "build/extracted/{cell}.spice")
-    for name, value in config.get("vars", {}).items():
-        path = path.replace(f"${name}", value)
+    path = expand(config, config.get("library", {}).get("extracted", "build/extracted/{cell}.spice"))
     return ROOT / path.replace("{cell}", cell)
 
 
@@ -120,6 +124,11 @@ def test_unreadable_gmin_is_an_error(options, message):
         gmin_of({"spice": {"options": options}})
 
 
+def test_vars_are_put_in_longest_first():
+    config = {"vars": {"gds": "a.gds", "gds_dir": "build"}}
+    assert expand(config, "x --islands $gds_dir/$gds") == "x --islands build/a.gds"
+
+
 def test_a_figure_moved_by_one_percent_counts():
     assert moved({"a": 100.0, "b": -2.0}, {"a": 101.0, "b": -2.0199}) == ["a"]
     assert moved({"a": 100.0, "b": -2.0}, {"a": 99.0, "b": -1.98}) == ["a", "b"]
@@ -132,7 +141,7 @@ def test_figures_hold_for_one_more_decade(config, bench, tmp_path):
     netlist = signed_netlist(config, bench["cell"])
     assert netlist.is_file(), f"no signed-off netlist {netlist}: run make first"
     with ThreadPoolExecutor(max_workers=2) as pool:
-        runs = [pool.submit(run_bench, bench["command"], tmp_path / f"gmin{k}", netlist, value)
+        runs = [pool.submit(run_bench, expand(config, bench["command"]), tmp_path / f"gmin{k}", netlist, value)
                 for k, value in enumerate((gmin, gmin / 10))]
         first, second = (run.result() for run in runs)
     assert moved(first, second) == [], {name: (first.get(name), second.get(name)) for name in moved(first, second)}
