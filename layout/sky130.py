@@ -311,3 +311,277 @@ def export_gds(design, path, labels=()):
         cell.shapes(layout.layer(*LAYERS[(layer, purpose)])).insert(db.Text(text, db.Trans(x, y)))
     layout.write(str(path))
     return path
+
+#------------------------------------------------------------------------------
+# Row frame (nm)
+#------------------------------------------------------------------------------
+
+# The kit's frame: n-well over the top half, nsdm below it and psdm inside it.
+# The implant edges keep nsdm.1 and psdm.1 from the tap cell's n-tap
+# (nsdm from y = 1.395 um) and p-tap (psdm up to y = 0.975 um).
+WELL_Y            = (1305, 2910)
+WELL_OVERHANG     = 190
+NSDM_Y            = (-190, 1015)
+PSDM_Y            = (1355, 2910)
+HVTP_Y            = (1250, 2720)
+
+# Diffusion keeps half of difftap.3 and the poly end half of poly.2 from a
+# mirrored neighbour across either rail.
+NDIFF_Y           = (235, 890)
+PDIFF_Y           = (1550, 2485)
+MIN_FINGER        = 420
+
+# Source and drain li1 bars clear the li1 rails and the gate contact row by li.3.
+NBAR_Y            = (255, 935)
+PBAR_Y            = (1445, 2465)
+
+# Gate poly joins on two levels between the rows, nfets just above their
+# diffusion and pfets just below theirs, so that a pfet can sit over an nfet
+# of another gate net. A gate contact spans both levels; it lies where no
+# other net's poly runs within poly.2.
+POLY_PITCH        = 430
+HALF_PITCH        = POLY_PITCH // 2
+POLY_DIFF_SPACE   = 75
+LOW_POLY_Y        = NDIFF_Y[1] + POLY_DIFF_SPACE + GATE_LENGTH // 2
+HIGH_POLY_Y       = PDIFF_Y[0] - POLY_DIFF_SPACE - GATE_LENGTH // 2
+GATE_ROW_Y        = 1190
+DIFF_END          = CONTACT // 2 + LICON_DIFF_ENC
+
+# half pitches from a cell edge to the first contact column, and from a
+# column to the next across a break in the diffusion (difftap.3)
+EDGE_STEPS        = -(-(DIFF_END + DIFF_SPACE // 2) // HALF_PITCH)
+BREAK_STEPS       = -(-(2 * DIFF_END + DIFF_SPACE) // HALF_PITCH)
+
+# hd router tracks
+TRACK_PITCH       = 340
+TRACK_OFFSET      = 170
+VIA_LANDING       = VIA // 2 + MET2_VIA_END
+
+#------------------------------------------------------------------------------
+# Row devices
+#------------------------------------------------------------------------------
+
+
+def gate_span(length):
+    """Contact to contact pitch of a finger of gate length `length`, in whole half pitches."""
+    if length < GATE_LENGTH:
+        raise ValueError(f"a gate {length} nm long is shorter than the kit's {GATE_LENGTH} nm")
+    least = length + 2 * LICON_GATE_SPACE + CONTACT
+    return -(-least // HALF_PITCH) * HALF_PITCH
+
+
+def fingers(params, row):
+    """nf fingers of one diffusion in the nfet or pfet row, contact columns at x = 0, span, 2 span, ..."""
+    width, length, count = params["w"], params.get("l") or GATE_LENGTH, params.get("nf", 1)
+    diff_y, bar_y = (NDIFF_Y, NBAR_Y) if row == "n" else (PDIFF_Y, PBAR_Y)
+    room = diff_y[1] - diff_y[0]
+    if width > room:
+        raise ValueError(f"a finger {width} nm wide does not fit the {row}fet row, which holds {room} nm")
+    if width < MIN_FINGER:
+        raise ValueError(f"a finger {width} nm wide is narrower than the library's {MIN_FINGER} nm")
+    if count < 1:
+        raise ValueError(f"a device needs at least one finger, not {count}")
+
+    # vertical extents
+    if row == "n":
+        diff = (diff_y[1] - width, diff_y[1])
+        gate = (diff[0] - POLY_ENDCAP, LOW_POLY_Y + GATE_LENGTH // 2)
+        strip = (LOW_POLY_Y - GATE_LENGTH // 2, gate[1])
+        cuts = (max(diff[0] + LICON_DIFF_END, bar_y[0] + LI_LICON_END), diff[1] - LICON_DIFF_END)
+    else:
+        diff = (diff_y[0], diff_y[0] + width)
+        gate = (HIGH_POLY_Y - GATE_LENGTH // 2, diff[1] + POLY_ENDCAP)
+        strip = (gate[0], HIGH_POLY_Y + GATE_LENGTH // 2)
+        cuts = (diff[0] + LICON_DIFF_END, min(diff[1] - LICON_DIFF_END, bar_y[1] - LI_LICON_END))
+
+    span = gate_span(length)
+    offset = snap((span - length) / 2)
+    half = CONTACT // 2
+    elements = [box(-DIFF_END, diff[0], count * span + DIFF_END, diff[1], "diff"),
+                box(offset, strip[0], (count - 1) * span + offset + length, strip[1], "poly")]
+    pins_found = {"G": pin(offset, strip[0], (count - 1) * span + offset + length, strip[1], "poly", "G")}
+    for j in range(count):
+        elements.append(box(j * span + offset, gate[0], j * span + offset + length, gate[1], "poly"))
+    for j in range(count + 1):
+        x = j * span
+        elements += contact_column(x - half, cuts[0], cuts[1], 0, CONTACT, "licon1")
+        elements.append(box(x - half, bar_y[0], x + half, bar_y[1], "li1"))
+        pins_found[f"C{j}"] = pin(x - half, bar_y[0], x + half, bar_y[1], "li1", f"C{j}")
+    return elements, pins_found, np.array([[0, 0], [count * span, ROW_HEIGHT]])
+
+
+def nfet(params):
+    """Fingers of nfet_01v8 in the row below the n-well, diffusion up to y = 0.89 um."""
+    return fingers(params, "n")
+
+
+def pfet(params):
+    """Fingers of pfet_01v8_hvt in the n-well, diffusion from y = 1.55 um."""
+    return fingers(params, "p")
+
+
+def gatecon(params):
+    """Poly contact between the rows, reaching both poly levels, its li1 landing along x."""
+    half = CONTACT // 2
+    elements = [box(-half, -half, half, half, "licon1"),
+                box(-half - POLY_LICON_ENC, -half - POLY_LICON_END, half + POLY_LICON_ENC, half + POLY_LICON_END, "poly"),
+                box(-half - NPC_LICON_ENC, -half - NPC_LICON_ENC, half + NPC_LICON_ENC, half + NPC_LICON_ENC, "npc"),
+                box(-half - LI_LICON_END, -half, half + LI_LICON_END, half, "li1")]
+    return elements, {"G": pin(-half - LI_LICON_END, -half, half + LI_LICON_END, half, "li1", "G")}, \
+        np.array([[-half, -half], [half, half]])
+
+
+def li1_met1(params):
+    """mcon of a routing grid, with its li1 square and met1 landing along x."""
+    return mcon(params or {})
+
+
+def met1_met2(params):
+    """via of a routing grid: met1 landing along x, met2 along y."""
+    return via(params or {})
+
+
+def frame(params):
+    """The kit's frame of a tapless cell `sites` wide: wells, implant bands, hvtp and outline."""
+    sites = params["sites"]
+    if sites < 1:
+        raise ValueError(f"a cell needs at least one site, not {sites}")
+    width = sites * SITE_WIDTH
+    elements = [box(-WELL_OVERHANG, WELL_Y[0], width + WELL_OVERHANG, WELL_Y[1], "nwell"),
+                box(0, NSDM_Y[0], width, NSDM_Y[1], "nsdm"),
+                box(0, PSDM_Y[0], width, PSDM_Y[1], "psdm"),
+                box(0, HVTP_Y[0], width, HVTP_Y[1], "hvtp"),
+                box(0, 0, width, ROW_HEIGHT, "prBoundary"),
+                box(0, 0, width, ROW_HEIGHT, "areaid_sc")]
+    return elements, {}, np.array([[0, 0], [width, ROW_HEIGHT]])
+
+
+def row_templates():
+    library = database.TemplateLibrary(name="aqs_row_templates")
+    for build in (nfet, pfet, gatecon, li1_met1, met1_met2, frame):
+        library.append(user_template(build.__name__, build))
+    return library
+
+#------------------------------------------------------------------------------
+# Row grids
+#------------------------------------------------------------------------------
+
+
+def tracks(name, columns, rows, vertical, horizontal, via_template, extension=(0, 0)):
+    """A routing grid; columns and rows are (pitch, offsets), vertical and horizontal (layer, width)."""
+    x = grid.OneDimGrid(name=name + "_x", scope=[0, columns[0]], elements=list(columns[1]))
+    y = grid.OneDimGrid(name=name + "_y", scope=[0, rows[0]], elements=list(rows[1]))
+    nx, ny = len(columns[1]), len(rows[1])
+    mapping = grid.CircularMapping
+    return grid.RoutingGrid(
+        name=name, vgrid=x, hgrid=y,
+        vwidth=mapping([vertical[1]] * nx), hwidth=mapping([horizontal[1]] * ny),
+        vextension=mapping([extension[0]] * nx), hextension=mapping([extension[1]] * ny),
+        vlayer=mapping([[vertical[0], "drawing"]] * nx, dtype=object),
+        hlayer=mapping([[horizontal[0], "drawing"]] * ny, dtype=object),
+        pin_vlayer=mapping([[vertical[0], "pin"]] * nx, dtype=object),
+        pin_hlayer=mapping([[horizontal[0], "pin"]] * ny, dtype=object),
+        viamap=grid.CircularMappingArray(elements=np.array([[via_template] * ny] * nx), dtype=object),
+        primary_grid="horizontal",
+    )
+
+
+def row_grids():
+    """Placement on half poly pitches, and the routing grids of a row cell."""
+    library = database.GridLibrary(name="aqs_row_grids")
+    parts = row_templates()
+    columns = (HALF_PITCH, [0])
+    hd_rows = (TRACK_PITCH, [TRACK_OFFSET])
+    rails = (ROW_HEIGHT, [0])
+    half_sites = (SITE_WIDTH // 2, [0])
+
+    placement = grid.PlacementGrid(
+        name="placement",
+        vgrid=grid.OneDimGrid(name="placement_x", scope=[0, HALF_PITCH], elements=[0]),
+        hgrid=grid.OneDimGrid(name="placement_y", scope=[0, ROW_HEIGHT], elements=[0]))
+    library.append(placement)
+
+    # poly levels and the gate contact row between them
+    library.append(tracks("poly", columns, (ROW_HEIGHT, [LOW_POLY_Y, GATE_ROW_Y, HIGH_POLY_Y]),
+                          ("poly", GATE_LENGTH), ("poly", GATE_LENGTH), parts["gatecon"],
+                          extension=(0, GATE_LENGTH // 2)))
+
+    # li1 bars and straps; mcon up to met1 on the hd tracks
+    library.append(tracks("li1", columns, hd_rows, ("li1", CONTACT), ("li1", CONTACT), parts["li1_met1"],
+                          extension=(CONTACT // 2, CONTACT // 2)))
+    library.append(tracks("li1_met1", columns, hd_rows, ("li1", CONTACT), ("met1", MET1_WIDTH), parts["li1_met1"],
+                          extension=(CONTACT // 2, 0)))
+
+    # met2 on the vertical hd tracks; its ends cover the via landing
+    library.append(tracks("met1_met2", (SITE_WIDTH, [SITE_WIDTH // 2]), hd_rows, ("met2", MET2_WIDTH),
+                          ("met1", MET1_WIDTH), parts["met1_met2"], extension=(VIA_LANDING, 0)))
+
+    # rails at y = 0 and the row height, contacted at each site centre
+    library.append(tracks("rail_li1", half_sites, rails, ("li1", CONTACT), ("li1", CONTACT), parts["li1_met1"]))
+    library.append(tracks("rail_met1", half_sites, rails, ("met1", RAIL_WIDTH), ("met1", RAIL_WIDTH),
+                          parts["li1_met1"]))
+    return library
+
+#------------------------------------------------------------------------------
+# GDS of a routed design
+#------------------------------------------------------------------------------
+
+
+def routed_shapes(design):
+    """(layer, purpose, box, text) of every shape, with wire extensions and instance transforms applied."""
+    shapes = []
+    for element in design.elements.values():
+        if isinstance(element, VirtualInstance):
+            matrix = transform.Mt(element.transform).T
+            for native in element.native_elements.values():
+                if isinstance(native, Rect):
+                    corners = element.xy + np.dot(native.xy, matrix)
+                    shapes.append((*native.layer, np.sort(corners, axis=0), None))
+        elif isinstance(element, Pin):
+            corners = np.sort(element.xy, axis=0)
+            shapes.append((element.layer[0], "drawing", corners, None))
+            shapes.append((element.layer[0], "pin", corners, element.netname or element.name))
+        elif isinstance(element, Rect):
+            grow = np.array([[-element.hextension, -element.vextension], [element.hextension, element.vextension]])
+            shapes.append((*element.layer, np.sort(element.xy, axis=0) + grow, None))
+    return shapes
+
+
+def write_design(design, path, labels=()):
+    """Write the design as one flat GDS cell; a pin is labelled with its net on its layer's label purpose."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(design.name)
+    for layer, purpose, corners, text in routed_shapes(design):
+        (x0, y0), (x1, y1) = corners.tolist()
+        cell.shapes(layout.layer(*LAYERS[(layer, purpose)])).insert(db.Box(int(x0), int(y0), int(x1), int(y1)))
+        if text:
+            cell.shapes(layout.layer(*LAYERS[(layer, "label")])).insert(db.Text(text, db.Trans(int(x0 + x1) // 2, int(y0 + y1) // 2)))
+    for layer, purpose, text, x, y in labels:
+        cell.shapes(layout.layer(*LAYERS[(layer, purpose)])).insert(db.Text(text, db.Trans(x, y)))
+    layout.write(str(path))
+    return path
+
+
+def column_at(routing, x):
+    """Index of the vertical track of `routing` at x, which must lie on one."""
+    k = routing.vgrid.phy2abs[int(x)]
+    if k is None:
+        raise ValueError(f"x = {x} nm lies on no vertical track of grid {routing.name}")
+    return k
+
+
+def column_from(routing, x):
+    """Index of the first vertical track of `routing` at or right of x."""
+    k = int(x) // int(routing.vgrid.range[1]) * len(routing.vgrid.elements) - 1
+    while routing.vgrid[k] < x:
+        k += 1
+    return k
+
+
+def column_near(routing, x):
+    """Index of the vertical track of `routing` nearest to x, the left one at a tie."""
+    k = column_from(routing, x)
+    return k - 1 if x - routing.vgrid[k - 1] <= routing.vgrid[k] - x else k
