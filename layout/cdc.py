@@ -179,3 +179,44 @@ def templates():
     for build in (end_segment, island):
         library.append(sky130.user_template(build.__name__, build))
     return library
+
+#------------------------------------------------------------------------------
+# Transistor sizes
+#------------------------------------------------------------------------------
+
+
+def device_sizes(path, models):
+    """Total width and length (nm) of each named device, checked against its model: {name: (w, l)}."""
+    try:
+        sizes = read_sizes(path)
+    except (ValueError, StopIteration) as error:
+        raise ValueError(f"{path}: cannot read the device sizes: {error or 'a device line names no sky130_fd_pr model'}") from None
+    found = {}
+    for name, model in models.items():
+        if name not in sizes:
+            raise ValueError(f"{path}: the schematic has no device {name}")
+        device = sizes[name]
+        if not device["model"].endswith(model):
+            raise ValueError(f"{path}: {name} is {device['model']}, not sky130_fd_pr__{model}")
+        missing = [key for key in ("w", "l") if key not in device]
+        if missing:
+            raise ValueError(f"{path}: {name} gives no {' and no '.join(missing)}")
+        multiplier = device.get("m", 1) * device.get("mult", 1)
+        width, length = nm(device["w"] * multiplier), nm(device["l"])
+        if width <= 0 or length <= 0 or multiplier != int(multiplier):
+            raise ValueError(f"{path}: {name} has w = {device['w']}, l = {device['l']} and m = {multiplier}")
+        found[name] = (width, length)
+    return found
+
+
+def finger_split(width, most, least):
+    """Fewest equal fingers on the 5 nm grid, each least to most nm, whose sum is within SIZE_TOLERANCE of width."""
+    count = max(1, math.ceil(width / most))
+    while True:
+        finger = round(width / count / 5) * 5
+        if finger < least:
+            raise ValueError(f"W = {width} nm splits into no equal fingers of {least} to {most} nm "
+                             f"within {SIZE_TOLERANCE:.1%}")
+        if finger <= most and abs(count * finger - width) <= SIZE_TOLERANCE * width:
+            return count, finger
+        count += 1
