@@ -29,6 +29,7 @@ KINDS = {
     "VPWR":  ("INOUT",  "POWER"),
     "VGND":  ("INOUT",  "GROUND"),
     "VNB":   ("INOUT",  "GROUND"),
+    "VPB":   ("INOUT",  "POWER"),
     "ACLKP": ("INOUT",  "POWER"),
     "ACLKN": ("INOUT",  "GROUND"),
     "Y":     ("OUTPUT", "SIGNAL"),
