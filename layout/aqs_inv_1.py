@@ -83,17 +83,20 @@ def build(schematic):
     def steps(instance):
         return placement.mn.width(instance)
 
-    # nfet row: capacitors on one VGND diffusion, then the pull-down, then D2.
-    # The pull-down shares DN with D2 only at equal finger widths, as a step in
-    # the diffusion next to a gate breaks poly.7 or the poly spacing to diff.
-    shared = xmn.params["w"] == xd2.params["w"]
+    # nfet row: the capacitors, the pull-down, then D2. Neighbours share a
+    # diffusion only at equal finger widths, as a step in the diffusion next
+    # to a gate breaks poly.7 or poly.4.
+    def gap(left, right):
+        return 0 if left.params["w"] == right.params["w"] else sky130.BREAK_STEPS
+
+    shared = gap(xmn, xd2) == 0
     xmn_nets = ("DN", "ACLKN") if shared and xmn.params["nf"] % 2 == 0 else ("ACLKN", "DN")
 
     # The A contact sits just left of the pull-down, three half pitches clear
     # of its first DN column.
     pad_back = 1 if xmn_nets[0] == "ACLKN" else 3
     cp_start = sky130.EDGE_STEPS
-    cn_start = cp_start + steps(xcp)
+    cn_start = cp_start + steps(xcp) + gap(xcp, xcn)
     xmn_start = cn_start + steps(xcn) + max(sky130.BREAK_STEPS, pad_back + 1)
 
     # Each capacitor's gate contact sits on its first gate, and the pull-up
@@ -109,7 +112,7 @@ def build(schematic):
     cn_pad = pad_column(xcn, cn_start)
     xmp_least = cn_pad + 2
     while True:
-        xd2_start = xmn_start + steps(xmn) + (0 if shared else sky130.BREAK_STEPS)
+        xd2_start = xmn_start + steps(xmn) + gap(xmn, xd2)
         xmp_start = xd2_start - sky130.BREAK_STEPS - steps(xmp)
         if xmp_start >= xmp_least:
             break
