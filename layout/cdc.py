@@ -189,8 +189,10 @@ def device_sizes(path, models):
     """Total width and length (nm) of each named device, checked against its model: {name: (w, l)}."""
     try:
         sizes = read_sizes(path)
+    except OSError as error:
+        raise ValueError(f"cannot read the schematic {path}: {error.strerror}") from None
     except (ValueError, StopIteration) as error:
-        raise ValueError(f"{path}: cannot read the device sizes: {error or 'a device line names no sky130_fd_pr model'}") from None
+        raise ValueError(f"{path}: cannot read the device sizes: {str(error) or 'a device line names no sky130_fd_pr model'}") from None
     found = {}
     for name, model in models.items():
         if name not in sizes:

@@ -200,6 +200,14 @@ def test_direction_and_use_of_each_port(tmp_path):
     assert not any("SHAPE" in kind for kind in kinds.values())
 
 
+def test_vpb_is_a_power_pin_of_the_nwell(tmp_path):
+    cell = lefcase()
+    cell.label(NWELL_LABEL, "VPB", 460, 2000)
+    macro = Macro(build(tmp_path, cell, schematic(tmp_path, PORTS_WITH_VPB)))
+    assert macro.kinds["VPB"] == {"DIRECTION": "INOUT", "USE": "POWER"}
+    assert macro.pins["VPB"] == {"nwell": rects("-0.190 1.305 1.110 2.910")}
+
+
 @pytest.mark.parametrize("left, right, abutment", [
     (0,   920, True),
     (-50, 970, True),

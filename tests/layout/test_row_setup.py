@@ -1,0 +1,224 @@
+#------------------------------------------------------------------------------
+# test_row_setup.py    Row templates, grids and finger splits at their limits
+#------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import cdc
+import sky130
+
+
+def shapes(build, params, layer):
+    elements, _, _ = build(params)
+    return [element.xy for element in elements if element.layer[0] == layer]
+
+
+#------------------------------------------------------------------------------
+# Gate pitch
+#------------------------------------------------------------------------------
+
+# one finger needs L + 2 * 0.055 + 0.17 um, rounded up to half poly pitches of 0.215 um
+@pytest.mark.parametrize("length, span", [(150, 430), (151, 645), (365, 645), (366, 860), (4000, 4300)])
+def test_gate_span_rounds_up_to_half_pitches(length, span):
+    assert sky130.gate_span(length) == span
+
+
+def test_gate_shorter_than_the_kit_fails():
+    with pytest.raises(ValueError, match="shorter than the kit's 150 nm"):
+        sky130.gate_span(145)
+
+#------------------------------------------------------------------------------
+# Finger templates
+#------------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("build, row, width", [(sky130.nfet, "nfet", 655), (sky130.pfet, "pfet", 935)])
+def test_tallest_finger_fits_its_row(build, row, width):
+    diff, = shapes(build, {"w": width, "nf": 1}, "diff")
+    assert diff[1][1] - diff[0][1] == width
+    with pytest.raises(ValueError, match=f"does not fit the {row} row, which holds {width} nm"):
+        build({"w": width + 5, "nf": 1})
+
+
+@pytest.mark.parametrize("build", [sky130.nfet, sky130.pfet])
+def test_finger_below_the_library_floor_fails(build):
+    assert shapes(build, {"w": 420}, "diff")
+    with pytest.raises(ValueError, match="narrower than the library's 420 nm"):
+        build({"w": 415})
+
+
+def test_device_without_fingers_fails():
+    with pytest.raises(ValueError, match="at least one finger, not 0"):
+        sky130.nfet({"w": 500, "nf": 0})
+
+
+def test_nfet_top_and_pfet_bottom_stay_on_their_row_edges():
+    ndiff, = shapes(sky130.nfet, {"w": 420, "nf": 3}, "diff")
+    pdiff, = shapes(sky130.pfet, {"w": 420, "nf": 3}, "diff")
+    assert ndiff[1][1] == sky130.NDIFF_Y[1] and pdiff[0][1] == sky130.PDIFF_Y[0]
+
+
+@pytest.mark.parametrize("build, level", [(sky130.nfet, sky130.LOW_POLY_Y), (sky130.pfet, sky130.HIGH_POLY_Y)])
+def test_fingers_join_on_their_poly_level(build, level):
+    _, pins, outline = build({"w": 600, "l": 500, "nf": 3})
+    strip = pins["G"].xy
+    assert (strip[0][1], strip[1][1]) == (level - 75, level + 75)
+    assert strip[1][0] - strip[0][0] == 2 * sky130.gate_span(500) + 500
+    assert outline[1][0] == 3 * sky130.gate_span(500)
+
+
+@pytest.mark.parametrize("build, width", [(sky130.nfet, 420), (sky130.nfet, 655), (sky130.pfet, 420), (sky130.pfet, 935)])
+def test_contacts_inside_diffusion_and_li1_bars(build, width):
+    params = {"w": width, "nf": 2}
+    diff, = shapes(build, params, "diff")
+    bars = shapes(build, params, "li1")
+    for cut in shapes(build, params, "licon1"):
+        assert diff[0][1] + 60 <= cut[0][1] and cut[1][1] <= diff[1][1] - 60
+        assert diff[0][0] + 40 <= cut[0][0] and cut[1][0] <= diff[1][0] - 40
+        assert any(bar[0][1] + 80 <= cut[0][1] and cut[1][1] <= bar[1][1] - 80 for bar in bars)
+
+
+def test_contact_columns_land_on_the_li1_grid():
+    _, pins, _ = sky130.nfet({"w": 500, "l": 1000, "nf": 2})
+    grid = sky130.row_grids()["li1"]
+    assert [sky130.column_at(grid, pins[f"C{j}"].xy[:, 0].mean()) for j in range(3)] == [0, 6, 12]
+
+
+def test_gate_contact_reaches_both_poly_levels():
+    poly, = shapes(sky130.gatecon, {}, "poly")
+    low, high = poly[0][1] + sky130.GATE_ROW_Y, poly[1][1] + sky130.GATE_ROW_Y
+    assert low < sky130.LOW_POLY_Y + 75 and high > sky130.HIGH_POLY_Y - 75
+
+
+def test_gate_contact_keeps_licon_clear_of_both_diffusions():
+    cut, = shapes(sky130.gatecon, {}, "licon1")
+    assert cut[0][1] + sky130.GATE_ROW_Y - sky130.NDIFF_Y[1] >= 190
+    assert sky130.PDIFF_Y[0] - (cut[1][1] + sky130.GATE_ROW_Y) >= 190
+
+
+def test_poly_levels_keep_poly_spacing():
+    assert (sky130.HIGH_POLY_Y - 75) - (sky130.LOW_POLY_Y + 75) >= 210
+
+#------------------------------------------------------------------------------
+# Frame
+#------------------------------------------------------------------------------
+
+
+def test_frame_of_three_sites():
+    elements, _, outline = sky130.frame({"sites": 3})
+    boxes = {element.layer[0]: element.xy.tolist() for element in elements}
+    assert boxes["nwell"] == [[-190, 1305], [1570, 2910]]
+    assert boxes["prBoundary"] == [[0, 0], [1380, 2720]]
+    assert outline.tolist() == [[0, 0], [1380, 2720]]
+    assert "tap" not in boxes
+
+
+def test_frame_without_sites_fails():
+    with pytest.raises(ValueError, match="at least one site, not 0"):
+        sky130.frame({"sites": 0})
+
+#------------------------------------------------------------------------------
+# Grids
+#------------------------------------------------------------------------------
+
+
+@pytest.fixture(scope="module")
+def grids():
+    return sky130.row_grids()
+
+
+def test_grids_follow_the_poly_pitch_and_hd_tracks(grids):
+    assert [grids["placement"][k, 0][0] for k in range(3)] == [0, 215, 430]
+    assert [grids["li1_met1"][0, n][1] for n in range(8)] == [170, 510, 850, 1190, 1530, 1870, 2210, 2550]
+    assert [grids["met1_met2"][m, 0][0] for m in range(3)] == [230, 690, 1150]
+    assert [grids["poly"][0, n][1] for n in range(3)] == [1040, 1190, 1400]
+    assert [grids["rail_met1"][1, n].tolist() for n in range(2)] == [[230, 0], [230, 2720]]
+
+
+def test_rail_route_is_the_kit_rail(grids):
+    rail = grids["rail_met1"].route(mn=[[0, 1], [6, 1]])
+    assert (rail.hextension, rail.vextension, rail.xy.tolist()) == (0, 240, [[0, 2720], [1380, 2720]])
+
+
+def test_met2_route_covers_its_via_landings(grids):
+    wire = grids["met1_met2"].route(mn=[[1, 1], [1, 6]])
+    assert wire.vextension == sky130.VIA_LANDING == 160
+
+
+@pytest.mark.parametrize("x, at, near, start", [(860, 4, 4, 4), (861, None, 4, 5), (967, None, 4, 5), (968, None, 5, 5)])
+def test_columns_of_a_grid(grids, x, at, near, start):
+    grid = grids["li1"]
+    assert sky130.column_near(grid, x) == near and sky130.column_from(grid, x) == start
+    if at is None:
+        with pytest.raises(ValueError, match=f"x = {x} nm lies on no vertical track of grid li1"):
+            sky130.column_at(grid, x)
+    else:
+        assert sky130.column_at(grid, x) == at
+
+#------------------------------------------------------------------------------
+# Finger splits
+#------------------------------------------------------------------------------
+
+
+@pytest.mark.parametrize("width, most, split", [
+    (8000, 935, (9, 890)),
+    (4000, 655, (7, 570)),
+    (935, 935, (1, 935)),
+    (936, 935, (2, 470)),
+    (844, 655, (2, 420)),
+])
+def test_finger_split(width, most, split):
+    count, finger = cdc.finger_split(width, most, 420)
+    assert (count, finger) == split
+    assert abs(count * finger - width) <= 0.005 * width
+
+
+# 845 nm: two fingers of 420 are 0.59% short and three are under 420 nm
+@pytest.mark.parametrize("width", [845, 415])
+def test_width_without_a_valid_split_fails(width):
+    with pytest.raises(ValueError, match=f"W = {width} nm splits into no equal fingers of 420 to 655 nm within 0.5%"):
+        cdc.finger_split(width, 655, 420)
+
+#------------------------------------------------------------------------------
+# Schematic sizes
+#------------------------------------------------------------------------------
+
+GOOD = """.subckt aqs_inv_1 A ACLKN ACLKP VGND VNB VPB VPWR Y
+XMP  DP A  ACLKP VPB sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15
+XD1  Y  Y  DP    VPB sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15
+XMN  DN A  ACLKN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
+.ends
+"""
+MODELS = {"XMP": "pfet_01v8_hvt", "XD1": "pfet_01v8_hvt", "XMN": "nfet_01v8"}
+
+
+def sizes_of(tmp_path, text, models=MODELS):
+    path = tmp_path / "cell.spice"
+    path.write_text(text)
+    return cdc.device_sizes(path, models)
+
+
+def test_device_sizes_in_nm_with_multiplier(tmp_path):
+    assert sizes_of(tmp_path, GOOD) == {"XMP": (8000, 150), "XD1": (4000, 150), "XMN": (840, 150)}
+
+
+@pytest.mark.parametrize("text, message", [
+    (GOOD.replace("XD1  Y  Y  DP    VPB sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15\n", ""), "has no device XD1"),
+    (GOOD.replace("w=8 ", "w=8u "), "cannot read the device sizes: could not convert string to float: '8u'"),
+    (GOOD.replace("w=4 l=0.15", "w=4"), "XD1 gives no l"),
+    (GOOD.replace("XD1  Y  Y  DP    VPB sky130_fd_pr__pfet_01v8_hvt", "XD1  Y  Y  DP    VPB sky130_fd_pr__nfet_01v8"),
+     "XD1 is sky130_fd_pr__nfet_01v8, not sky130_fd_pr__pfet_01v8_hvt"),
+    (GOOD.replace("sky130_fd_pr__pfet_01v8_hvt w=4", "pfet w=4"), "a device line names no sky130_fd_pr model"),
+    (GOOD.replace("w=0.42", "w=-0.42"), "XMN has w = -0.42"),
+    ("* no subcircuit\n", "cannot read the device sizes: .*no .subckt"),
+])
+def test_missing_or_garbled_size_fails(tmp_path, text, message):
+    with pytest.raises(ValueError, match=message):
+        sizes_of(tmp_path, text)
