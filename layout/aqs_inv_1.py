@@ -48,11 +48,10 @@ TOP    = 1
 def columns(instance, grid, nets):
     """Grid columns of a placed device's contacts, by net; nets[j % 2] names column j."""
     found = {}
-    j = 0
-    while f"C{j}" in instance.pins:
-        x = instance.pins[f"C{j}"].xy[:, 0].mean()
-        found.setdefault(nets[j % 2], []).append(column_at(grid, x))
-        j += 1
+    for j in range(instance.params["nf"] + 1):
+        if f"C{j}" in instance.pins:
+            x = instance.pins[f"C{j}"].xy[:, 0].mean()
+            found.setdefault(nets[j % 2], []).append(column_at(grid, x))
     return found
 
 
@@ -71,32 +70,40 @@ def build(schematic):
     design = Design(name=NAME, libname="aqs")
 
     # finger splits
-    def device(name):
-        row = "pfet" if DEVICES[name].startswith("pfet") else "nfet"
-        low, high = sky130.PDIFF_Y if row == "pfet" else sky130.NDIFF_Y
+    params = {}
+    for name, model in DEVICES.items():
+        low, high = sky130.PDIFF_Y if model.startswith("pfet") else sky130.NDIFF_Y
         width, length = sizes[name]
         count, finger = cdc.finger_split(width, high - low, sky130.MIN_FINGER)
-        return parts[row].generate(name=name, params={"w": finger, "l": length, "nf": count})
+        params[name] = {"w": finger, "l": length, "nf": count}
+
+    # nfet row: the capacitors on VGND, then the pull-down and D2 on DN. Equal
+    # finger widths share the column; unequal ones meet at a joint, where the
+    # right-hand device leaves out its first column.
+    def joint(left, right):
+        if params[left]["w"] == params[right]["w"]:
+            return 0
+        params[right]["first"] = 1
+        return sky130.JOINT_STEPS
+
+    cn_gap, d2_gap = joint("XCP", "XCN"), joint("XMN", "XD2")
+
+    def device(name):
+        row = "pfet" if DEVICES[name].startswith("pfet") else "nfet"
+        return parts[row].generate(name=name, params=params[name])
 
     xcp, xcn, xmn, xd2, xmp, xd1 = (device(name) for name in ("XCP", "XCN", "XMN", "XD2", "XMP", "XD1"))
 
     def steps(instance):
         return placement.mn.width(instance)
 
-    # nfet row: the capacitors, the pull-down, then D2. Neighbours share a
-    # diffusion only at equal finger widths, as a step in the diffusion next
-    # to a gate breaks poly.7 or poly.4.
-    def gap(left, right):
-        return 0 if left.params["w"] == right.params["w"] else sky130.BREAK_STEPS
-
-    shared = gap(xmn, xd2) == 0
-    xmn_nets = ("DN", "ACLKN") if shared and xmn.params["nf"] % 2 == 0 else ("ACLKN", "DN")
+    xmn_nets = ("DN", "ACLKN") if params["XMN"]["nf"] % 2 == 0 else ("ACLKN", "DN")
 
     # The A contact sits just left of the pull-down, three half pitches clear
     # of its first DN column.
     pad_back = 1 if xmn_nets[0] == "ACLKN" else 3
     cp_start = sky130.EDGE_STEPS
-    cn_start = cp_start + steps(xcp) + gap(xcp, xcn)
+    cn_start = cp_start + steps(xcp) + cn_gap
     xmn_start = cn_start + steps(xcn) + max(sky130.BREAK_STEPS, pad_back + 1)
 
     # Each capacitor's gate contact sits on its first gate, and the pull-up
@@ -112,7 +119,7 @@ def build(schematic):
     cn_pad = pad_column(xcn, cn_start)
     xmp_least = cn_pad + 2
     while True:
-        xd2_start = xmn_start + steps(xmn) + gap(xmn, xd2)
+        xd2_start = xmn_start + steps(xmn) + d2_gap
         xmp_start = xd2_start - sky130.BREAK_STEPS - steps(xmp)
         if xmp_start >= xmp_least:
             break

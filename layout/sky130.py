@@ -352,6 +352,11 @@ DIFF_END          = CONTACT // 2 + LICON_DIFF_ENC
 EDGE_STEPS        = -(-(DIFF_END + DIFF_SPACE // 2) // HALF_PITCH)
 BREAK_STEPS       = -(-(2 * DIFF_END + DIFF_SPACE) // HALF_PITCH)
 
+# A diffusion that changes width at a shared column needs one more half pitch
+# there: the wider part then keeps poly.4 from the narrower finger's gate and
+# still runs 0.25 um past its own gate (poly.7).
+JOINT_STEPS       = 1
+
 # hd router tracks
 TRACK_PITCH       = 340
 TRACK_OFFSET      = 170
@@ -371,7 +376,11 @@ def gate_span(length):
 
 
 def fingers(params, row):
-    """nf fingers of one diffusion in the nfet or pfet row, contact columns at x = 0, span, 2 span, ..."""
+    """nf fingers of one diffusion in the nfet or pfet row, contact columns at x = 0, span, 2 span, ...
+
+    With first = 1 the column at x = 0 is left out, for a device that takes
+    its neighbour's last column across a joint.
+    """
     width, length, count = params["w"], params.get("l") or GATE_LENGTH, params.get("nf", 1)
     diff_y, bar_y = (NDIFF_Y, NBAR_Y) if row == "n" else (PDIFF_Y, PBAR_Y)
     room = diff_y[1] - diff_y[0]
@@ -402,7 +411,7 @@ def fingers(params, row):
     pins_found = {"G": pin(offset, strip[0], (count - 1) * span + offset + length, strip[1], "poly", "G")}
     for j in range(count):
         elements.append(box(j * span + offset, gate[0], j * span + offset + length, gate[1], "poly"))
-    for j in range(count + 1):
+    for j in range(params.get("first", 0), count + 1):
         x = j * span
         elements += contact_column(x - half, cuts[0], cuts[1], 0, CONTACT, "licon1")
         elements.append(box(x - half, bar_y[0], x + half, bar_y[1], "li1"))

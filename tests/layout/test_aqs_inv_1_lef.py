@@ -17,29 +17,30 @@ HAND = ROOT / "tests" / "cases" / "layout" / "aqs_inv_1_hand.spice"
 #   XCP, XCN   = 0.65 x 4, one finger each: 4 + 2 * 0.055 + 0.17 = 4.28 rounds
 #                up to 20 steps; equal widths share the VGND column, so the
 #                columns sit at steps 2, 22 and 42
-#   XMN        = one finger of 0.42 beside D2's fingers of 0.57, so a break of
-#                3 steps (0.645 >= 2 * 0.125 + 0.27): source at step 45,
-#                drain at 47, its gate contact at step 44
-#   XD2        = 4 / 0.655 -> 7 fingers of 0.57 (3.99, -0.25%), steps 50 to 64
+#   XMN        = one finger of 0.42 after a break of 3 steps (0.645 >= 2 *
+#                0.125 + 0.27): source at step 45, drain at 47, its gate
+#                contact at step 44
+#   XD2        = 4 / 0.655 -> 7 fingers of 0.57 (3.99, -0.25%), joined to the
+#                pull-down's drain one step on: steps 48 to 62
 #   XMP        = 8 / 0.935 -> 9 fingers of 0.89 (8.01, +0.125%), a break before
-#                D1: steps 29 to 47
-#   XD1        = 4 / 0.935 -> 5 fingers of 0.8, steps 50 to 60
-#   width      = 64 * 0.215 + 0.125 + 0.135 = 14.02 -> 31 sites = 14.26
+#                D1: steps 27 to 45
+#   XD1        = 4 / 0.935 -> 5 fingers of 0.8, steps 48 to 58
+#   width      = 62 * 0.215 + 0.125 + 0.135 = 13.59 -> 30 sites = 13.80
 #   A          = met1 gate row (y 1.19 +- 0.07), steps 42 to 46: x 9.03 to 9.89
-#   Y          = gate row over the D2 drains, steps 52 to 64: x 11.18 to 13.76
+#   Y          = gate row over the D2 drains, steps 50 to 62: x 10.75 to 13.33
 #   ACLKP      = met2 track nearest the CP contact (step 4, x 0.86): x 0.69
 #   ACLKN      = met2 track nearest the CN contact (step 24, x 5.16): x 5.29
 #   clock pins = y 0.51 to 2.21 on the hd tracks, met2 ends 0.16 further
 EXPECTED = {
-    "SIZE":  (14.26, 2.72),
-    "VPWR":  (0.0, 2.48, 14.26, 2.96),
-    "VGND":  (0.0, -0.24, 14.26, 0.24),
+    "SIZE":  (13.8, 2.72),
+    "VPWR":  (0.0, 2.48, 13.8, 2.96),
+    "VGND":  (0.0, -0.24, 13.8, 0.24),
     "A":     (9.03, 1.12, 9.89, 1.26),
-    "Y":     (11.18, 1.12, 13.76, 1.26),
+    "Y":     (10.75, 1.12, 13.33, 1.26),
     "ACLKP": (0.62, 0.35, 0.76, 2.37),
     "ACLKN": (5.22, 0.35, 5.36, 2.37),
-    "VPB":   (-0.19, 1.305, 14.45, 2.91),
-    "VNB":   (0.0, 0.0, 14.26, 2.72),
+    "VPB":   (-0.19, 1.305, 13.99, 2.91),
+    "VNB":   (0.0, 0.0, 13.8, 2.72),
 }
 METAL_PINS = ["VPWR", "VGND", "A", "Y", "ACLKP", "ACLKN"]
 
@@ -72,7 +73,7 @@ def covered(rects, x, y):
 def test_size_in_sites(lef):
     width, height = (float(value) for value in re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", lef).groups())
     assert (width, height) == EXPECTED["SIZE"]
-    assert round(width / 0.46, 6) == 31
+    assert round(width / 0.46, 6) == 30
 
 
 def test_pins_in_port_order(lef):

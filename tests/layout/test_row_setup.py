@@ -59,6 +59,12 @@ def test_device_without_fingers_fails():
         sky130.nfet({"w": 500, "nf": 0})
 
 
+def test_joined_device_leaves_out_its_first_column():
+    _, pins, _ = sky130.nfet({"w": 500, "nf": 2, "first": 1})
+    assert sorted(name for name in pins if name.startswith("C")) == ["C1", "C2"]
+    assert len(shapes(sky130.nfet, {"w": 500, "nf": 2, "first": 1}, "licon1")) == 2
+
+
 def test_nfet_top_and_pfet_bottom_stay_on_their_row_edges():
     ndiff, = shapes(sky130.nfet, {"w": 420, "nf": 3}, "diff")
     pdiff, = shapes(sky130.pfet, {"w": 420, "nf": 3}, "diff")
