@@ -3,7 +3,6 @@
 #------------------------------------------------------------------------------
 
 import argparse
-import math
 from pathlib import Path
 
 from laygo2.object.database import Design
@@ -33,7 +32,6 @@ TRACK_GATE  = 3
 TRACK_D1    = 4
 TRACK_DP    = 5
 TRACK_ACLKP = 6
-TRACK_VPWR  = 7
 
 # poly grid rows
 LOW  = 0
@@ -129,7 +127,7 @@ def build(schematic):
                             (xmp, xmp_start), (xd1, xd2_start)):
         design.place(grid=placement, inst=instance, mn=[start, 0])
     last = max(placement.mn.bottom_right(instance)[0] for instance in (xd2, xd1))
-    sites = math.ceil((last * sky130.HALF_PITCH + sky130.DIFF_END + sky130.DIFF_SPACE // 2) / sky130.SITE_WIDTH)
+    sites = sky130.row_sites(placement[last, 0][0])
     design.place(grid=placement, inst=parts["frame"].generate(name="frame", params={"sites": sites}), mn=[0, 0])
 
     # contact columns by net
@@ -141,11 +139,11 @@ def build(schematic):
     dn = sorted(set(pulldown["DN"] + diode_n["DN"]))
 
     # gate contacts and their poly; a poly stub on the grid reaches half a
-    # gate length past its end point
+    # gate length past its end point, which must overlap the strip
     def strip(instance, row):
         low, high = (edge + instance.xy[0] for edge in gate_range(instance))
-        reach = sky130.GATE_LENGTH // 2
-        return column_from(poly, low - reach + 5), column_from(poly, high + reach - 4) - 1, row
+        reach = sky130.GATE_LENGTH // 2 - 5
+        return column_from(poly, low - reach), column_from(poly, high + reach + 1) - 1, row
 
     def join(pad, reach):
         first, final, row = reach
@@ -158,6 +156,7 @@ def build(schematic):
     design.via(grid=poly, mn=[[cp_pad, PAD], [cn_pad, PAD], [a_pad, PAD]])
     join(a_pad, strip(xmn, LOW))
     join(a_pad, strip(xmp, HIGH))
+    # Y contacts two poly pitches apart keep npc.2 between their npc.
     d2_reach, d1_reach = strip(xd2, LOW), strip(xd1, HIGH)
     y_pads = list(range(max(d2_reach[0], d1_reach[0]), min(d2_reach[1], d1_reach[1]) + 1, 4))
     if not y_pads:
@@ -222,15 +221,16 @@ def build(schematic):
     contacts(TRACK_GATE, diode_n["Y"])
     wire(TRACK_GATE, diode_n["Y"], "Y")
 
-    # rails
-    ends = [0, 2 * sites]
+    # rails, with a cut at each site centre
+    right = column_at(rail_li1, sites * sky130.SITE_WIDTH)
     for row, net in ((BOTTOM, "VGND"), (TOP, "VPWR")):
-        design.route(grid=rail_li1, mn=[[ends[0], row], [ends[1], row]])
-        design.via(grid=rail_li1, mn=[[k, row] for k in range(1, ends[1], 2)])
-        design.pin(name=net, grid=rail_m1, mn=[[ends[0], row], [ends[1], row]])
+        design.route(grid=rail_li1, mn=[[0, row], [right, row]])
+        design.via(grid=rail_li1, mn=[[k, row] for k in range(1, right, 2)])
+        design.pin(name=net, grid=rail_m1, mn=[[0, row], [right, row]])
 
     # body labels, as the kit's tapless cells carry them
-    labels = [("pwell", "label", "VNB", *map(int, rail_m1[1, BOTTOM])), ("nwell", "label", "VPB", *map(int, rail_m1[1, TOP]))]
+    labels = [("pwell", "label", "VNB", *map(int, rail_m1[1, BOTTOM])),
+              ("nwell", "label", "VPB", *map(int, rail_m1[1, TOP]))]
     return design, labels
 
 

@@ -465,6 +465,11 @@ def frame(params):
     return elements, {}, np.array([[0, 0], [width, ROW_HEIGHT]])
 
 
+def row_sites(right):
+    """Sites of a cell whose last contact column is at x = right, with half of difftap.3 to its edge."""
+    return -(-(int(right) + DIFF_END + DIFF_SPACE // 2) // SITE_WIDTH)
+
+
 def row_templates():
     library = database.TemplateLibrary(name="aqs_row_templates")
     for build in (nfet, pfet, gatecon, li1_met1, met1_met2, frame):
