@@ -168,6 +168,36 @@ def test_columns_of_a_grid(grids, x, at, near, start):
     else:
         assert sky130.column_at(grid, x) == at
 
+# the last contact column needs 0.125 + 0.135 um to the cell edge
+@pytest.mark.parametrize("right, sites", [(13330, 30), (13540, 30), (13541, 31)])
+def test_row_sites_keep_the_edge_margin(right, sites):
+    assert sky130.row_sites(right) == sites
+
+
+def test_grid_vias_take_no_parameters(grids):
+    cut = grids["li1_met1"].via(mn=[2, 3])
+    layers = sorted(element.layer[0] for element in cut.native_elements.values())
+    assert layers == ["li1", "mcon", "met1"] and cut.xy.tolist() == [430, 1190]
+    cut = grids["met1_met2"].via(mn=[0, 1])
+    assert sorted(element.layer[0] for element in cut.native_elements.values()) == ["met1", "met2", "via"]
+
+#------------------------------------------------------------------------------
+# GDS of a routed design
+#------------------------------------------------------------------------------
+
+
+def test_routed_shapes_grow_wires_by_their_extensions_and_label_pins(grids):
+    from laygo2.object.database import Design
+
+    design = Design(name="routed", libname="test")
+    design.route(grid=grids["li1"], mn=[[2, 3], [6, 3]])
+    design.pin(name="A", grid=grids["li1_met1"], mn=[[2, 3], [6, 3]])
+    design.via(grid=grids["met1_met2"], mn=[0, 3])
+    found = {(layer, purpose): (box.tolist(), text) for layer, purpose, box, text in sky130.routed_shapes(design)}
+    assert found[("li1", "drawing")] == ([[345, 1105], [1375, 1275]], None)
+    assert found[("met1", "pin")] == ([[430, 1120], [1290, 1260]], "A")
+    assert found[("via", "drawing")] == ([[155, 1115], [305, 1265]], None)
+
 #------------------------------------------------------------------------------
 # Finger splits
 #------------------------------------------------------------------------------
