@@ -8,13 +8,11 @@ Design Review
 1. Findings of the Architecture Review
 ======================================
 
-The findings below come with the architecture, from its review and its
+The findings below come with the architecture, from its first review and its
 planning runs. Each keeps its failing case, its severity, the fix taken (or the
-reason there is none) and the test or run that covers it here. Figures of
-this project in all tables come from run A of the datasheet (section 4) unless
-a row names another run; the reviewer's own figures (section 3) come from its
-mock-up and ngspice runs. A row whose test belongs to a later
-issue names that issue.
+reason there is none) and the test or run that covers it here. Figures of this
+project come from the runs of the datasheet (section 6 there), named by letter.
+A row whose test belongs to a later issue names that issue.
 
 .. list-table::
    :header-rows: 1
@@ -27,39 +25,33 @@ issue names that issue.
      - Test or run
    * - R1
      - Each pd2nw junction is the emitter and base of the kit's vertical PNP
-       (sky130_fd_pr__pnp_05v5_W0p68L0p68, forward gain about 18). With the
-       input at 0 V and the output at 0.9 V, 15.6 uA left ACLKP and 1.5 uA
-       reached the output. The extracted netlist holds a two-terminal diode,
-       so signoff and the characteriser cannot see the substrate current.
+       (sky130_fd_pr__pnp_05v5_W0p68L0p68). With the input at 0 V and the
+       output at 0.9 V, 15.6 uA left ACLKP and 1.5 uA reached the output.
      - high
-     - The specification fixes pd2nw, so the cell keeps it. The chain is
-       simulated a second time with the PNP in place of each junction
-       (transfer_pnp_aqs_inv_1), and binding rows require that chain to
-       reach the stated swing. They fail, and stand in signoff/pending.
-     - transfer_pnp_aqs_inv_1 in signoff run (section 3 of the datasheet).
-       The substrate bench substrate_aqs_inv_1 with output_share comes with
-       the DC-mode characterisation issue.
+     - Superseded by T1: the library's cells use diode-connected
+       transistors. The pd2nw reference cell is measured with the PNP in
+       place of each junction.
+     - substrate_aqs_pd2nw_inv_1 and transfer_pnp_aqs_pd2nw_inv_1 in run C
+       (datasheet, section 4).
    * - R2
-     - Under a continuous row n-well an island has no room, and two library
-       cells stacked across VGND put their islands 0.21 um apart
-       (nwell.2a needs 1.27 um).
+     - Under a continuous row n-well an island has no room, and two pd2nw
+       cells stacked across VGND put their islands 0.21 um apart (nwell.2a
+       needs 1.27 um).
      - high
-     - Pull-ups in VPWR well segments at both cell ends, each with its own
-       n-tap; islands between y = 0.105 um and 1.26 um; library cells only in
-       rows of orientation N. No single-height drawing cures the stacked case.
-     - signoff abutment: clean against kit cells; the library-over-library
-       stacks fail nwell.2a, hvi.5 and nwell.1 and are listed in
-       signoff/pending. tests/abutment checks the N-row placements alone.
-       The N-row rule in the routed block comes with the block issue.
+     - Library cells have no islands and use the kit's frame. The reference
+       cell keeps its islands; its abutment items are listed as a design
+       limit of single-height islands (S2).
+     - signoff abutment of aqs_inv_1 passes in every pair and flip (run C);
+       the reference cell's items stand in signoff/pending.
    * - R3
      - The stated swing of 0.4 and 0.6 of VDD cannot be reached; at -40 C the
        inverter's gain falls below one.
      - high
-     - The swing is derived from DC transfer curves with 50 mV margin at both
-       signed corners; cold operation is a listed miss (plan:miss:below_25C).
-     - transfer_aqs_inv_1 and the row transfer_margin_aqs_inv_1 (at least
-       50 mV at each corner). The levels go into the logic check with the
-       DC-mode characterisation issue.
+     - The swing is derived from DC transfer curves with 50 mV margin at
+       both signed corners; cold operation is a listed miss
+       (plan:miss:below_25C).
+     - transfer_aqs_inv_1 and the row transfer_margin_aqs_inv_1; the levels
+       go into the logic check with the DC-mode characterisation issue.
    * - R4
      - Kit-sized 7 by 7 tables cost about 98 core-minutes.
      - medium
@@ -69,25 +61,22 @@ issue names that issue.
    * - R5
      - With W_p = 2 W_n the rise delay was four times the fall delay.
      - medium
-     - Sized on the schematic first, then checked after extraction. The
-       extracted cell needed a longer pull-down (L = 0.65 um) than the
-       schematic (0.55 um), because the A wire of the wide cell adds about
-       3 fF to each load.
-     - balance_aqs_inv_1 in signoff run (datasheet, section 3).
+     - Sized on the schematic first, then checked after extraction.
+     - balance_aqs_inv_1 in run C.
    * - R6
      - An arc started from a set initial condition is about 7 ps faster than
        one started from the operating point.
      - medium
      - The balance bench starts each edge from the DC operating point of its
        input state and sets no initial condition.
-     - bench/balance.py; the characteriser's arcs come with the DC-mode
-       characterisation issue.
+     - tests/bench/test_balance.py (no .ic or uic in the deck); the
+       characteriser's arcs come with the DC-mode characterisation issue.
    * - R7
      - The half generator's free clock extremes reach 2.4 V at C_P = 2 C_N.
      - medium
-     - Clock voltages are bounded from -0.3 V to 1.95 V. The cell's own
-       C_P and C_N are measured now (case S3 below).
-     - clockload_aqs_inv_1 with the rows clock_peak_aqs_inv_1 and
+     - Clock voltages are bounded from -0.3 V to 1.95 V, and every cell
+       carries compensation capacitors (S3).
+     - clockload_aqs_inv_1 with the locked rows clock_peak_aqs_inv_1 and
        clock_trough_aqs_inv_1; the adiabatic bench comes in step 6.
    * - P1
      - With the diodes on the clock side a chain of five inverters stalled.
@@ -97,20 +86,29 @@ issue names that issue.
    * - P2
      - The kit's pd2nw_05v5 sets rs_int = 600 pOhm. The junction current is
        then resolved only in steps of about 30 nA, the operating point of the
-       cell fails ("trouble with node dn"), and a transient stalls at 1.5 ns.
+       pd2nw cell fails, and a transient stalls at 1.5 ns.
      - high
-     - No solver setting cures it (tests/cases/p2/README.md lists each one
-       tried). The cell is signed off on signoff extract's netlist with
-       rs_int=0 added to each pd2nw instance (bench/zero_rs_int.py), as the
-       kit's ESD wrapper passes; the reason stands in signoff/aqs.toml.
+     - No solver setting cures it (tests/cases/p2/README.md). The reference
+       cell is signed off on signoff extract's netlist with rs_int=0 added to
+       each pd2nw instance (bench/zero_rs_int.py), with the reason in
+       signoff/pd2nw.toml. Library cells have no pd2nw.
      - tests/p2: the stalling decks, bounded by a count of time points, and
        the comparison of the default and rs_int = 0.
+   * - P3
+     - With the PNP in place a chain of five pd2nw inverters lost its levels
+       and drew 1140 fC per period from ACLKP, against 25 fC without it.
+     - high
+     - The diode comparison was redone (T1) and the library moved to
+       transistor diodes.
+     - substrate_aqs_pd2nw_inv_1 in run C; datasheet, section 4.
 
-2. Cases of the Second Review
-=============================
+2. Findings of the Second Round
+===============================
 
-The second review read the plan and the specification and gave three cases,
-each run here in the shortest simulation that shows it.
+The pd2nw inverter was run against three cases (S1 to S3), two studies then
+measured it and the choice of diode (T1, V1, V2, P1'), and the revised plan was
+reviewed once more (R8 to R12). A study of the adiabatic mode followed (A1).
+Each finding is listed below with how this project covers it.
 
 .. list-table::
    :header-rows: 1
@@ -122,44 +120,114 @@ each run here in the shortest simulation that shows it.
      - Fix or reason for none
      - Test or run
    * - S1
-     - Binding rows are simulated without the substrate PNP. With the PNP in
-       place a chain of six aqs_inv_1 has no DC logic levels: it settles at
-       about 0.40 and 0.43 of VDD at tt, against 0.28 and 0.69 with the
-       two-terminal diode.
+     - With the kit PNP in place of each pd2nw junction a chain of six pd2nw
+       inverters settled at 0.427 of VDD high at tt, while every binding row
+       used the two-terminal diode.
      - high
-     - Still open. Binding rows substrate_chain_low_aqs_inv_1 and
-       substrate_chain_high_aqs_inv_1 require the PNP chain to reach the
-       swing, and substrate_junctions_aqs_inv_1 requires that both junctions
-       were replaced, so that a substitution that changed nothing cannot
-       pass. The high row fails and is listed.
-     - transfer_pnp_aqs_inv_1 in signoff run.
+     - Superseded by T1. The reference cell keeps binding substrate rows
+       (delay and output share) in its own locked limits; they fail and are
+       listed with their values.
+     - substrate_aqs_pd2nw_inv_1 at both corners, run C.
    * - S2
-     - Single-height cells can never stack across VGND, so the abutment miss
-       is permanent and blocks a release.
+     - Two single-height pd2nw cells stacked across VGND put their islands
+       0.21 um apart, and no single-height drawing avoids it.
      - high
-     - Still open. The issue that lays out aqs_inv_1 requires a single-height
-       cell and forbids hiding R2 by layout; a double-height variant stands as
-       plan:cell:double_height.
-     - signoff abutment (listed items); tests/abutment for the placements
-       the library allows.
+     - Library cells have no islands and use the kit's frame. The reference
+       cell's abutment items are listed as a design limit, not as a fault of
+       signoff. A double-height reference cell is drawn only if the
+       specification keeps pd2nw (plan:cell:double_height).
+     - signoff abutment of aqs_inv_1 in every pair and flip, run C.
    * - S3
-     - The compensation capacitors belong to no cell. Without one, the
-       extracted cell's own C_P and C_N put the ACLKN peak at 3.0 V at tt when
-       the output is high, and C_P/C_N moves from 5.0 to 0.90 with the data,
-       so one fixed capacitor cannot balance both states.
+     - The pd2nw inverter had C_P / C_N of 4.95 with its output high and 0.90
+       with it low, so ACLKN would peak at 3.0 V at tt.
      - high
-     - Still open. Binding rows bound the peak and the trough over both data
-       states with no added capacitor; the peak fails and is listed. The
-       remedy is studied with the adiabatic bench (plan:bench:adiabatic).
-     - clockload_aqs_inv_1 in signoff run; tests/clockload compares its
-       capacitance with a small-signal estimate.
+     - Every library cell carries a compensation capacitor from each clock to
+       VGND (an nfet_01v8 with its gate on the clock), sized so that C_P / C_N
+       stays within 0.733 to 1.00 in both input states. The reference cell
+       has none and its clock rows are listed.
+     - clockload_aqs_inv_1 in both input states at both corners, run C.
+   * - T1
+     - No gate with a pd2nw switched within 10 ns at ss with the PNP in place;
+       diode-connected transistors switched in 2.2 ns at tt and 17 ns at ss
+       before sizing.
+     - high
+     - aqs_inv_1 uses a pfet_01v8_hvt for D1 and an nfet_01v8 for D2. The
+       pd2nw inverter is the reference cell aqs_pd2nw_inv_1 in
+       signoff/pd2nw.toml, and the departure from the specification is the
+       row plan:spec_diode.
+     - datasheet comparison of the two signed-off cells (section 4), locked
+       delay rows of aqs_inv_1, run C.
+   * - V1
+     - Magic extracts a pd2nw island only as area capacitance, while the kit's
+       n-well junction model gives about 4.8 fF per island.
+     - high
+     - bench/islands.py finds each island in the GDS and adds a
+       sky130_fd_pr__model__parasitic__diode_ps2nw junction to VNB with the
+       drawn area and perimeter. signoff refuses such a netlist as the
+       extraction (D4), so the reference cell's benches add the junctions.
+     - tests/islands/test_junction.py (capacitance against a hand
+       calculation at tt and ss); every bench of signoff/pd2nw.toml.
+   * - V2
+     - ngspice's default gmin of 1e-12 S moved the pd2nw inverter's f(VDD) by
+       a third.
+     - medium
+     - gmin is set once in each configuration, at 1e-16 S (D3).
+     - tests/gmin/test_gmin.py runs every bench of both configurations at
+       the configuration's gmin and one decade lower.
+   * - P1'
+     - The diode-first chain of P1 switches, only slowly.
+     - low
+     - The conclusion stands: transistors first.
+     - T1 study; the order of aqs_inv_1's schematic.
+   * - R8
+     - An XOR3 with three-high stacks fell 68 to 84 mV short of the
+       inverter's swing at ss.
+     - high
+     - Networks at most two transistors high; the levels are locked only
+       after XOR3, XNOR3 and eq2 are measured.
+     - transfer bench of each cell, with the issues that add them.
+   * - R9
+     - At ss an inverter output reached only 0.839 V of a 1.038 V DC level
+       after 10 ns.
+     - high
+     - The transfer bench also steps a chain of six between its proposed L
+       and H and prints stage 1 and stage 6 after 10 ns and 50 ns.
+     - transfer_aqs_inv_1 at both corners, run C; the logic check's step
+       comes with the DC-mode characterisation issue.
+   * - R10
+     - A delay taken at 50% of VDD, or with a straight-ramp input, is wrong
+       by nanoseconds.
+     - high
+     - The balance bench drives the cell from an aqs_inv_1 and takes its
+       delays at the middle of the swing that the transfer curve proposes,
+       from the same run.
+     - balance_aqs_inv_1, run C; tests/bench/test_balance.py compares the
+       bench's delays with ngspice measures at the same threshold.
+   * - R11
+     - A chain at 9.9 ns per stage lost its data at ss under sinusoidal
+       clocks.
+     - medium
+     - The adiabatic bench runs the block's deepest path at both corners.
+     - adiabatic bench (step 6).
+   * - R12
+     - At 1.95 V the clock band narrows to C_P / C_N of 0.733 to 1.00.
+     - medium
+     - aqs_inv_1 is sized for that band.
+     - clockload_aqs_inv_1, run C; the fast corner comes with step 10.
+   * - A1
+     - With real clamps the half generator drove the clocks to -1.32 V and
+       3.05 V.
+     - high
+     - The band is necessary, not sufficient; the generator's design must
+       hold the clock limits.
+     - adiabatic bench (step 6).
 
-3. Review of the Proposed Changes
-=================================
+3. Review of the pd2nw Inverter's Proposed Changes
+==================================================
 
-The changes proposed for aqs_inv_1 (VPB tied in the cell, the floorplan, the
-sizing box, the P2 cure and the handling of S1 to S3) were worked through by
-one reviewer on a mock-up of the floorplan and on short ngspice runs.
+The changes proposed for the first pd2nw inverter, now aqs_pd2nw_inv_1, were
+worked through by one reviewer on a mock-up of the floorplan and on short
+ngspice runs. The rows are kept as they were found.
 
 .. list-table::
    :header-rows: 1
@@ -175,67 +243,64 @@ one reviewer on a mock-up of the floorplan and on short ngspice runs.
        an nfet of 0.42 um gave 77% at tt.
      - high
      - The nfet length joined the sizing parameters (0.65 um).
-     - balance_aqs_inv_1.
+     - balance_aqs_pd2nw_inv_1.
    * - F2
      - C_P and C_N depend on the input state, so a row on one state misses
        the other extreme.
      - high
      - The clock-load bench measures both data states; two rows bound the
        worst peak and the worst trough.
-     - clockload_aqs_inv_1.
+     - clockload_aqs_pd2nw_inv_1 and clockload_aqs_inv_1.
    * - F3
-     - Two library cells stacked across VPWR (one in an FS row) also fail
+     - Two pd2nw cells stacked across VPWR (one in an FS row) also fail
        abutment.
      - medium
-     - Part of R2: library cells are never placed in FS rows. Listed.
-     - signoff abutment (nwell.1, nwell.2a); tests/abutment.
+     - Part of S2, a design limit of the reference cell.
+     - signoff abutment (listed); tests/abutment.
    * - F4
-     - signoff names abutment items per rule over the whole array, so the
-       listed R2 items would also hide a real fault against a kit cell.
+     - signoff names abutment items per rule over the whole array, so a
+       listed item would also hide a real fault against a kit cell.
      - medium
-     - The pending rows start with 'tool:' and an own check of the N-row
-       placements stands in.
+     - tests/abutment checks the reference cell in the N-row placements
+       that it allows. Library cells pass abutment whole.
      - tests/abutment.
    * - F5
      - The island n-tap's nsdm started 0.105 um above the nsdm of a kit row
        below (nsdm.1).
      - medium
-     - An nsdm band from y = -0.19 um to 0.19 um runs along VGND, and a psdm
-       band along VPWR, as in the kit's cells; the edge implants follow the
-       kit's tap cell.
-     - signoff abutment (no nsdm.1 against kit cells).
+     - Implant bands along the rails, as in the kit's cells.
+     - signoff abutment against kit cells.
    * - F6
      - li1 of the pull-up near the VPWR edge came within 0.14 um of the li1
        rail of the row above.
      - low
-     - At most two contacts a source or drain column, so li1 ends at or
-       below y = 2.465 um; the cell draws the li1 rails.
+     - At most two contacts a source or drain column.
      - signoff abutment and drc.
    * - F7
      - The width range did not fit the diode range.
      - medium
      - The width follows the sizing: 27 sites with 2.0 um diodes.
-     - tests/layout/test_aqs_inv_1_lef.py (width from a hand calculation).
+     - tests/layout/test_aqs_pd2nw_inv_1_lef.py.
    * - F8
      - With the default rs_int the diode current is resolved only in steps of
        about 30 nA, so a 0.1% comparison depends on the voltages chosen.
      - medium
-     - The junction current agrees within 0.1%; the terminal-current and
-       some transient samples do not, for that numerical reason, and stay as
-       listed misses (strict expected failures in tests/p2).
+     - The junction current agrees within 0.1%; the terminal current and some
+       transient samples do not, for that numerical reason, and stay as
+       listed misses.
      - tests/p2/test_rs_int_equivalence.py.
    * - F9
      - A PNP substitution that silently changed nothing would pass.
      - medium
-     - The bench fails on a netlist with no pd2nw instance and prints the
-       number replaced, which a binding row requires to be 2.
-     - substrate_junctions_aqs_inv_1.
+     - The substitution fails on a netlist with no pd2nw instance, and the
+       PNP transfer bench prints the number replaced.
+     - tests/bench/test_benchlib.py; transfer_pnp_aqs_pd2nw_inv_1.
    * - F10
-     - Each cell ties the row's n-well to VPWR.
+     - Each pd2nw cell ties the row's n-well to VPWR.
      - low
-     - No fix: the in-cell n-tap is the architecture's. The datasheet says
-       so, and VPB is no pin (D1 below).
-     - datasheet, section 2.
+     - No fix in the reference cell. Library cells have no tap and a VPB
+       pin.
+     - signoff lvs of aqs_inv_1 (8 ports).
    * - F11
      - psdm drawn from the cell edge would overlap the n-tap's nsdm.
      - low
@@ -244,6 +309,9 @@ one reviewer on a mock-up of the floorplan and on short ngspice runs.
 
 4. Findings of This Project
 ===========================
+
+The findings below were made while building the cells. Each is listed with its
+failing case.
 
 .. list-table::
    :header-rows: 1
@@ -255,17 +323,40 @@ one reviewer on a mock-up of the floorplan and on short ngspice runs.
      - Fix or reason for none
      - Test or run
    * - D1
-     - With the end segments' n-taps tied to VPWR, a VPB port labelled on the
-       well is shorted to VPWR, and LVS reports the two ports shorted.
+     - With the end segments' n-taps tied to VPWR, a VPB port on the well of
+       the pd2nw cell is shorted to VPWR.
      - medium
-     - The pfet body is VPWR in the schematic and the cells have no VPB pin,
-       as the kit's tap cell has none. Architecture sections 2.1 and 3 still
-       list VPB.
-     - signoff lvs (7 ports match).
+     - The reference cell keeps its taps and has no VPB pin. aqs_inv_1 has
+       no tap and a VPB pin labelled on the n-well.
+     - signoff lvs of both configurations.
    * - D2
-     - After extraction the stated swing that holds at both corners at once
-       reaches 47.1 mV, not 50 mV; each corner alone reaches 50 mV.
+     - After extraction the stated swing of the pd2nw cell that holds at
+       both corners at once reached 47.1 mV, not 50 mV.
      - medium
-     - Balance needs the longer pull-down, which costs gain. Listed as
-       plan:stated_swing_margin for the DC-mode characterisation issue.
-     - transfer_aqs_inv_1 at both corners (datasheet, section 3).
+     - Taken up for aqs_inv_1 with the DC-mode characterisation issue,
+       which states the swing.
+     - plan:stated_swing_margin.
+   * - D3
+     - At gmin 1e-15 S the chain low level of aqs_inv_1 moved by 5% and
+       f(VDD) by 2% when gmin fell one more decade.
+     - medium
+     - gmin is 1e-16 S in both configurations, where one more decade moves
+       every bench figure by less than 1%.
+     - tests/gmin/test_gmin.py.
+   * - D4
+     - signoff refuses the reference cell's netlist with its island
+       junctions as `extracted`: "model__parasitic__diode_ps2nw: 2 in the
+       layout, 0 in the schematic".
+     - medium
+     - `extracted` stays on the rs_int = 0 netlist, and each bench of the
+       reference cell adds the junctions (--islands); listed with a 'tool:'
+       reason.
+     - tests/islands; every bench of signoff/pd2nw.toml.
+   * - D5
+     - With the PNP in place at ss the driving pd2nw inverter rises so
+       slowly that the cell under test falls through the middle of the
+       swing before its input rises through it: a negative fall delay.
+     - low
+     - The bench prints the delay as measured and no mismatch; signoff fails
+       a lone maximum met only by being negative, and the row is listed.
+     - substrate_aqs_pd2nw_inv_1 at ss, run C.
