@@ -16,8 +16,8 @@ POINT_BUDGET   = 200000
 
 # The fall through a PNP still takes nanoseconds while its rise takes a
 # microsecond, so a long window keeps a fine step.
-MAX_STEP_S     = (5e-12, 0.5e-9)
-STEPS_IN_WINDOW = 8000
+MAX_STEP_S     = (20e-12, 0.5e-9)
+STEPS_IN_WINDOW = 2000
 
 # time, then the columns of WAVES in this order
 WAVES = ["v(in_rise)", "v(out_rise)", "v(in_fall)", "v(out_fall)", "i(VACLKP_DUT)", "i(VSENSE)"]
@@ -103,49 +103,35 @@ def edge_copy(cell, ports, bias, tag, source):
     return lines
 
 
-def build_deck(cell, edge_cell, ports, environment, netlists, vdd, window=WINDOW_S,
-               curve="curve.txt", waves="waves.txt"):
-    """One run: the DC curve of cell for the swing, then both edges of edge_cell."""
+def build_deck(cell, ports, environment, netlists, window=WINDOW_S, waves="waves.txt"):
+    """Both edges of cell in one transient, each from its own operating point."""
     bias = {"ACLKP": "aclkp", "ACLKN": "aclkn", "VPWR": "vpwr", "VPB": "vpwr",
             "VGND": "vgnd", "VNB": "vnb"}
     ramp_end = EDGE_START_S + EDGE_RAMP_S
     rising = f"pwl(0 0 {EDGE_START_S:.6g} 0 {ramp_end:.6g} {{vdd}})"
     falling = f"pwl(0 {{vdd}} {EDGE_START_S:.6g} {{vdd}} {ramp_end:.6g} 0)"
-    points = round(vdd / transfer.SWEEP_STEP_V)
     step = min(max(window / STEPS_IN_WINDOW, MAX_STEP_S[0]), MAX_STEP_S[1])
 
     # The rise copy's source rises, so its DUT input falls and its output rises.
-    # Both copies share one transient and each starts from its own operating point.
     lines = [f"* balance_{cell} {environment.corner}",
              f".include {environment.header}",
              *[f".include {netlist}" for netlist in netlists],
              "",
-             "* DC mode bias",
-             "VACLKP aclkp 0 {vdd}",
-             "VACLKN aclkn 0 0",
-             "VVPWR  vpwr  0 {vdd}",
-             "VVGND  vgnd  0 0",
-             "VVNB   vnb   0 0",
+             *transfer.DC_BIAS,
              "",
-             "* single stage for the stated swing",
-             "VIN dc_in 0 0",
-             benchlib.instance("SWING", cell, ports, {**bias, "A": "dc_in", "Y": "dc_out"}),
+             *edge_copy(cell, ports, bias, "rise", rising),
              "",
-             *edge_copy(edge_cell, ports, bias, "rise", rising),
-             "",
-             *edge_copy(edge_cell, ports, bias, "fall", falling),
+             *edge_copy(cell, ports, bias, "fall", falling),
              "",
              benchlib.control_block(
                  "set wr_singlescale",
-                 f"dc VIN 0 {vdd} {vdd / points:.9g}",
-                 f"wrdata {curve} v(dc_out)",
                  f"stop after {POINT_BUDGET}",
                  f"tran {step:.6g} {window:.6g} 0 {step:.6g}",
                  f"wrdata {waves} " + " ".join(WAVES),
                  "let sim_end = time[length(time) - 1]",
                  "print sim_end"),
              ".end"]
-    return "\n".join(lines) + "\n", points + 1
+    return "\n".join(lines) + "\n"
 
 
 def pnp_copy(text, cell):
@@ -158,9 +144,7 @@ def pnp_copy(text, cell):
 # Figures
 #------------------------------------------------------------------------------
 
-def figures(curve_rows, wave_rows, vdd):
-    vin = [row[0] for row in curve_rows]
-    vout = [row[1] for row in curve_rows]
+def figures(vin, vout, wave_rows, vdd):
     swing = transfer.choose_swing(vin, vout)
     middle = (swing.low + swing.high) / 2
 
@@ -211,9 +195,13 @@ def run(cell, pnp, window, islands):
     environment = benchlib.environment()
     netlist, text = benchlib.bench_netlist(environment, cell, islands)
     ports = benchlib.subckt_ports(text, cell)
+    name = f"balance_{cell}"
+
+    # The swing is the cell's own, also when the edges run with the PNP.
+    vin, vout, _ = transfer.measure_curve(cell, ports, environment, netlist, f"{name}_curve")
+
     netlists = [netlist]
     edge_cell = cell
-    name = f"balance_{cell}"
     if pnp:
         if islands:
             text = benchlib.with_islands(text, islands)
@@ -224,20 +212,13 @@ def run(cell, pnp, window, islands):
         edge_cell = f"{cell}_pnp"
         name = f"substrate_{cell}"
 
-    curve = environment.directory / f"{name}.curve.txt"
     waves = environment.directory / f"{name}.waves.txt"
-    for path in (curve, waves):
-        path.unlink(missing_ok=True)
-    deck, points = build_deck(cell, edge_cell, ports, environment, netlists, environment.vdd,
-                              window, curve.name, waves.name)
+    waves.unlink(missing_ok=True)
+    deck = build_deck(edge_cell, ports, environment, netlists, window, waves.name)
     output = benchlib.run_deck(deck, name, environment.directory)
     benchlib.check_reached(output, "sim_end", window, name)
-
-    curve_rows = benchlib.read_columns(curve, 2)
-    if len(curve_rows) != points:
-        raise benchlib.BenchError(f"curve holds {len(curve_rows)} points, the sweep has {points}")
     wave_rows = benchlib.read_columns(waves, 1 + len(WAVES))
-    benchlib.print_figures(figures(curve_rows, wave_rows, environment.vdd))
+    benchlib.print_figures(figures(vin, vout, wave_rows, environment.vdd))
 
 
 def main(arguments=None):

@@ -116,7 +116,11 @@ def value_at(vin, vout, point):
 #------------------------------------------------------------------------------
 
 def build_deck(cell, ports, environment, netlist, vdd, curve="curve.txt"):
-    """DC curve of one stage on its own ACLKP, and the DC levels of a chain of six."""
+    """DC curve of one stage on its own ACLKP.
+
+    The stage is alone in the deck because every other cell would be solved
+    again at each of the sweep's points.
+    """
     lines = [f"* transfer_{cell} {environment.corner}",
              f".include {environment.header}",
              f".include {netlist}",
@@ -126,13 +130,7 @@ def build_deck(cell, ports, environment, netlist, vdd, curve="curve.txt"):
              "* single stage",
              "VIN in 0 0",
              "VACLKP_DUT aclkp_dut 0 {vdd}",
-             benchlib.instance("DUT", cell, ports, {**BIAS, "ACLKP": "aclkp_dut", "A": "in", "Y": "out"}),
-             "",
-             "* chain",
-             "VCHAIN c0 0 0"]
-    for stage in range(1, CHAIN_STAGES + 1):
-        nets = {**BIAS, "A": f"c{stage - 1}", "Y": f"c{stage}"}
-        lines.append(benchlib.instance(f"C{stage}", cell, ports, nets))
+             benchlib.instance("DUT", cell, ports, {**BIAS, "ACLKP": "aclkp_dut", "A": "in", "Y": "out"})]
 
     # The DUT's ACLKP current along the sweep gives its static current at the
     # stated levels.
@@ -141,13 +139,21 @@ def build_deck(cell, ports, environment, netlist, vdd, curve="curve.txt"):
               benchlib.control_block(
                   "set wr_singlescale",
                   f"dc VIN 0 {vdd} {vdd / points:.9g}",
-                  f"wrdata {curve} v(out) i(VACLKP_DUT)",
-                  f"dc VCHAIN 0 {vdd} {vdd}",
-                  f"let chain_low_v = v(c{CHAIN_STAGES})[0]",
-                  f"let chain_high_v = v(c{CHAIN_STAGES})[1]",
-                  "print chain_low_v chain_high_v"),
+                  f"wrdata {curve} v(out) i(VACLKP_DUT)"),
               ".end"]
     return "\n".join(lines) + "\n", points + 1
+
+
+def measure_curve(cell, ports, environment, netlist, name):
+    """Input, output and ACLKP current along the DC curve of one stage."""
+    curve = environment.directory / f"{name}.curve.txt"
+    curve.unlink(missing_ok=True)
+    deck, points = build_deck(cell, ports, environment, netlist, environment.vdd, curve.name)
+    benchlib.run_deck(deck, name, environment.directory)
+    rows = benchlib.read_columns(curve, 3)
+    if len(rows) != points:
+        raise benchlib.BenchError(f"curve holds {len(rows)} points, the sweep has {points}")
+    return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
 
 
 def chain_deck(cell, ports, environment, netlist, low, high):
@@ -159,7 +165,12 @@ def chain_deck(cell, ports, environment, netlist, low, high):
              f".include {netlist}",
              "",
              *DC_BIAS,
-             ""]
+             "",
+             "VCHAIN c0 0 0"]
+    for stage in range(1, CHAIN_STAGES + 1):
+        nets = {**BIAS, "A": f"c{stage - 1}", "Y": f"c{stage}"}
+        lines.append(benchlib.instance(f"C{stage}", cell, ports, nets))
+    lines.append("")
     for tag, start, end in (("up", low, high), ("down", high, low)):
         lines.append(f"VSTEP_{tag} {tag}0 0 pwl(0 {start:.6g} {STEP_AT_S:.6g} {start:.6g} {ramp_end:.6g} {end:.6g})")
         for stage in range(1, CHAIN_STAGES + 1):
@@ -177,6 +188,10 @@ def chain_deck(cell, ports, environment, netlist, low, high):
                 reads.append(f"meas tran {name} find v({tag}{stage}) at={at:.6g}")
                 names.append(name)
     lines += [benchlib.control_block(
+                  f"dc VCHAIN 0 {environment.vdd} {environment.vdd}",
+                  f"let chain_low_v = v(c{CHAIN_STAGES})[0]",
+                  f"let chain_high_v = v(c{CHAIN_STAGES})[1]",
+                  "print chain_low_v chain_high_v",
                   f"stop after {CHAIN_BUDGET}",
                   f"tran {CHAIN_MAX_STEP_S:.6g} {stop:.6g} 0 {CHAIN_MAX_STEP_S:.6g}",
                   "let sim_end = time[length(time) - 1]",
@@ -215,18 +230,7 @@ def run(cell, pnp, islands):
 
     vdd = environment.vdd
     name = f"transfer_{cell}" + ("_pnp" if pnp else "")
-    curve = environment.directory / f"{name}.curve.txt"
-    curve.unlink(missing_ok=True)
-    deck, points = build_deck(cell, ports, environment, netlist, vdd, curve.name)
-    output = benchlib.run_deck(deck, name, environment.directory)
-
-    rows = benchlib.read_columns(curve, 3)
-    if len(rows) != points:
-        raise benchlib.BenchError(f"curve holds {len(rows)} points, the sweep has {points}")
-    vin = [row[0] for row in rows]
-    vout = [row[1] for row in rows]
-    current = [row[2] for row in rows]
-    chain = benchlib.parse_figures(output, ["chain_low_v", "chain_high_v"])
+    vin, vout, current = measure_curve(cell, ports, environment, netlist, name)
     swing = choose_swing(vin, vout)
 
     # ngspice counts source current positive into the + node.
@@ -235,10 +239,6 @@ def run(cell, pnp, islands):
         "y_at_half":     value_at(vin, vout, vdd / 2),
         "y_at_vdd":      vout[-1],
         "gain_max":      largest_gain(vin, vout),
-        "chain_low_v":   chain["chain_low_v"],
-        "chain_high_v":  chain["chain_high_v"],
-        "chain_low_share":  chain["chain_low_v"] / vdd,
-        "chain_high_share": chain["chain_high_v"] / vdd,
         "low_v":         swing.low,
         "high_v":        swing.high,
         "low_share":     swing.low / vdd,
@@ -253,6 +253,13 @@ def run(cell, pnp, islands):
     deck, names, stop = chain_deck(cell, ports, environment, netlist, swing.low, swing.high)
     output = benchlib.run_deck(deck, f"{name}_chain", environment.directory)
     benchlib.check_reached(output, "sim_end", stop, f"{name}_chain")
+    chain = benchlib.parse_figures(output, ["chain_low_v", "chain_high_v"])
+    figures.update({
+        "chain_low_v":      chain["chain_low_v"],
+        "chain_high_v":     chain["chain_high_v"],
+        "chain_low_share":  chain["chain_low_v"] / vdd,
+        "chain_high_share": chain["chain_high_v"] / vdd,
+    })
     figures.update(chain_figures(benchlib.parse_figures(output, names), vdd))
     if pnp:
         figures["pnp_junctions"] = junctions

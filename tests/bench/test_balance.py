@@ -122,7 +122,7 @@ def test_output_that_does_not_move_is_an_error():
 
 def synthetic(rise_at, fall_at):
     """Curve with the swing 0.4 to 0.6 V (middle 0.5 V) and edges whose outputs cross it at rise_at and fall_at ns."""
-    curve = [[0.0, 1.0], [0.4, 0.651], [0.6, 0.349], [1.0, 0.0]]
+    curve = ([0.0, 0.4, 0.6, 1.0], [1.0, 0.651, 0.349, 0.0])
     rows = []
     for step in range(0, 401):
         time = step * 0.1e-9
@@ -139,7 +139,7 @@ def synthetic(rise_at, fall_at):
 @pytest.mark.parametrize("rise_at, fall_at", [(4.0, 3.0), (3.0, 4.0)])
 def test_delays_follow_their_own_edges_in_both_orders(rise_at, fall_at):
     curve, rows = synthetic(rise_at, fall_at)
-    figures = balance.figures(curve, rows, 1.0)
+    figures = balance.figures(*curve, rows, 1.0)
     assert figures["middle_v"] == pytest.approx(0.5)
     # Each step is one sample of 0.1 ns, crossed halfway.
     assert figures["rise_ps"] == pytest.approx((rise_at - 1.0) * 1e3, abs=1)
@@ -148,7 +148,7 @@ def test_delays_follow_their_own_edges_in_both_orders(rise_at, fall_at):
 
 def test_charge_and_share_by_hand():
     curve, rows = synthetic(4.0, 3.0)
-    figures = balance.figures(curve, rows, 1.0)
+    figures = balance.figures(*curve, rows, 1.0)
     # The output steps between 3.9 and 4 ns, so its 90% point is 3.99 ns, and
     # 1 uA flows from 0.95 ns on average.
     assert figures["rise_90_ps"] == pytest.approx(3790, abs=1)
@@ -159,7 +159,7 @@ def test_charge_and_share_by_hand():
 def test_output_that_never_crosses_fails():
     curve, rows = synthetic(50.0, 3.0)
     with pytest.raises(benchlib.BenchError, match="rising output does not rise .* within the window"):
-        balance.figures(curve, rows, 1.0)
+        balance.figures(*curve, rows, 1.0)
 
 
 #------------------------------------------------------------------------------
@@ -169,8 +169,7 @@ def test_output_that_never_crosses_fails():
 def test_deck_has_driver_dut_and_four_loads_per_edge(tt_corner, cell_netlist):
     environment = benchlib.environment({**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)})
     ports = benchlib.subckt_ports(cell_netlist.read_text(), "aqs_pd2nw_inv_1")
-    deck, points = balance.build_deck("aqs_pd2nw_inv_1", "aqs_pd2nw_inv_1", ports, environment, [cell_netlist], 1.8)
-    assert points == 1801
+    deck = balance.build_deck("aqs_pd2nw_inv_1", ports, environment, [cell_netlist])
     for tag in ("rise", "fall"):
         assert f"XDRV_{tag} src_{tag} aclkn aclkp vgnd vnb vpwr in_{tag} aqs_pd2nw_inv_1" in deck
         assert f"XLOAD4_{tag}" in deck and f"XLOAD5_{tag}" not in deck
@@ -179,7 +178,15 @@ def test_deck_has_driver_dut_and_four_loads_per_edge(tt_corner, cell_netlist):
     assert "VSENSE out_rise load_rise 0" in deck
     assert "XLOAD1_rise load_rise" in deck
     assert "uic" not in deck and ".ic" not in deck
-    assert "stop after" in deck and "dc VIN 0 1.8" in deck
+    assert "stop after" in deck and "tran 2e-11 4e-08 0 2e-11" in deck
+
+
+@pytest.mark.parametrize("window, step", [(20e-9, "2e-11"), (400e-9, "2e-10"), (20e-6, "5e-10")])
+def test_step_follows_the_window_within_its_bounds(tt_corner, cell_netlist, window, step):
+    environment = benchlib.environment({**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)})
+    ports = benchlib.subckt_ports(cell_netlist.read_text(), "aqs_pd2nw_inv_1")
+    deck = balance.build_deck("aqs_pd2nw_inv_1", ports, environment, [cell_netlist], window)
+    assert f"tran {step} {window:.6g} 0 {step}" in deck
 
 
 def test_pnp_copy_takes_its_own_name(cell_netlist):

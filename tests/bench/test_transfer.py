@@ -133,8 +133,7 @@ def test_deck_holds_the_bias_and_a_chain_of_six(tt_corner, cell_netlist):
     assert points == 1801
     assert "VACLKP aclkp 0 {vdd}" in deck and "VACLKN aclkn 0 0" in deck
     assert "XDUT in aclkn aclkp_dut vgnd vnb vpwr out aqs_pd2nw_inv_1" in deck
-    assert "XC6 c5 aclkn aclkp vgnd vnb vpwr c6 aqs_pd2nw_inv_1" in deck
-    assert "XC7" not in deck
+    assert "XC1" not in deck and "XUP1" not in deck
     assert "dc VIN 0 1.8 0.001" in deck
 
 
@@ -145,6 +144,8 @@ def test_chain_deck_steps_between_the_levels(tt_corner, cell_netlist):
     assert "VSTEP_up up0 0 pwl(0 0.7 1e-09 0.7 1.1e-09 1.1)" in deck
     assert "VSTEP_down down0 0 pwl(0 1.1 1e-09 1.1 1.1e-09 0.7)" in deck
     assert "XUP6 up5 aclkn aclkp vgnd vnb vpwr up6 aqs_pd2nw_inv_1" in deck and "XUP7" not in deck
+    assert "XC6 c5 aclkn aclkp vgnd vnb vpwr c6 aqs_pd2nw_inv_1" in deck and "XC7" not in deck
+    assert "dc VCHAIN 0 1.8 1.8" in deck
     assert "meas tran up_stage6_50ns find v(up6) at=5.1e-08" in deck
     assert stop == pytest.approx(51e-9)
     assert len(names) == 8 and "uic" not in deck
