@@ -15,13 +15,18 @@ ROOT = Path(__file__).resolve().parent.parent
 NAME = "aqs_inv_1"
 
 DEVICES = {
-    "XMP": "pfet_01v8_hvt",
-    "XD1": "pfet_01v8_hvt",
-    "XD2": "nfet_01v8",
-    "XMN": "nfet_01v8",
-    "XCP": "nfet_01v8",
-    "XCN": "nfet_01v8",
+    "XMP":  "pfet_01v8_hvt",
+    "XD1":  "pfet_01v8_hvt",
+    "XD2":  "nfet_01v8",
+    "XMN":  "nfet_01v8",
+    "XCPN": "nfet_01v8",
+    "XCPP": "pfet_01v8_hvt",
+    "XCNN": "nfet_01v8",
+    "XCNP": "pfet_01v8_hvt",
 }
+
+# compensation capacitors by clock, nfet first
+CAPACITORS = (("XCPN", "XCPP"), ("XCNN", "XCNP"))
 
 # hd met1 tracks; a landing on a track next to the gate row keeps two half
 # pitches in x from the row's own landings (met1.2)
@@ -32,6 +37,7 @@ TRACK_GATE  = 3
 TRACK_D1    = 4
 TRACK_DP    = 5
 TRACK_ACLKP = 6
+TRACK_VPWR  = 7
 
 # poly grid rows
 LOW  = 0
@@ -41,6 +47,10 @@ HIGH = 2
 # rail grid rows
 BOTTOM = 0
 TOP    = 1
+
+# The A contact's met1 pin reaches two half pitches to its left, which must
+# stay inside the cell.
+A_PAD_LEAST = 3
 
 
 def columns(instance, grid, nets):
@@ -59,6 +69,23 @@ def gate_range(instance):
     return min(xy), max(xy)
 
 
+def pad_column(poly, instance, start):
+    """Poly column of a gate contact on a device's first gate, placed at step start."""
+    left = start * sky130.HALF_PITCH + gate_range(instance)[0]
+    length = instance.params["l"]
+    inset = sky130.POLY_LICON_ENC + sky130.CONTACT // 2
+    if length < 2 * inset:
+        return column_near(poly, left + length // 2)
+    return column_from(poly, left + inset)
+
+
+def holds_pad(instance, start, pad):
+    """True if the poly of a gate contact at column pad lies within the device's strip."""
+    low, high = (edge + start * sky130.HALF_PITCH for edge in gate_range(instance))
+    half = sky130.POLY_LICON_ENC + sky130.CONTACT // 2
+    return low <= pad * sky130.HALF_PITCH - half and pad * sky130.HALF_PITCH + half <= high
+
+
 def build(schematic):
     sizes = cdc.device_sizes(schematic, DEVICES)
     parts = sky130.row_templates()
@@ -75,59 +102,77 @@ def build(schematic):
         count, finger = cdc.finger_split(width, high - low, sky130.MIN_FINGER)
         params[name] = {"w": finger, "l": length, "nf": count}
 
-    # nfet row: the capacitors on VGND, then the pull-down and D2 on DN. Equal
-    # finger widths share the column; unequal ones meet at a joint, where the
-    # right-hand device leaves out its first column.
+    def device(name):
+        row = "pfet" if DEVICES[name].startswith("pfet") else "nfet"
+        return parts[row].generate(name=name, params=params[name])
+
+    def steps(instance):
+        return placement.mn.width(instance)
+
+    # Equal finger widths share a column; unequal ones meet at a joint, where
+    # the right-hand device leaves out its first column.
     def joint(left, right):
         if params[left]["w"] == params[right]["w"]:
             return 0
         params[right]["first"] = 1
         return sky130.JOINT_STEPS
 
-    cn_gap, d2_gap = joint("XCP", "XCN"), joint("XMN", "XD2")
-
-    def device(name):
-        row = "pfet" if DEVICES[name].startswith("pfet") else "nfet"
-        return parts[row].generate(name=name, params=params[name])
-
-    xcp, xcn, xmn, xd2, xmp, xd1 = (device(name) for name in ("XCP", "XCN", "XMN", "XD2", "XMP", "XD1"))
-
-    def steps(instance):
-        return placement.mn.width(instance)
-
+    # core: the pull-down joined to D2, the pull-up a break before D1, and D1
+    # over D2; the A contact sits just left of the pull-down, three half
+    # pitches clear of its first DN column
+    d2_gap = joint("XMN", "XD2")
+    xmn, xd2, xmp, xd1 = (device(name) for name in ("XMN", "XD2", "XMP", "XD1"))
     xmn_nets = ("DN", "ACLKN") if params["XMN"]["nf"] % 2 == 0 else ("ACLKN", "DN")
-
-    # The A contact sits just left of the pull-down, three half pitches clear
-    # of its first DN column.
     pad_back = 1 if xmn_nets[0] == "ACLKN" else 3
-    cp_start = sky130.EDGE_STEPS
-    cn_start = cp_start + steps(xcp) + cn_gap
-    xmn_start = cn_start + steps(xcn) + max(sky130.BREAK_STEPS, pad_back + 1)
+    xd2_start = max(sky130.EDGE_STEPS + steps(xmp) + sky130.BREAK_STEPS,
+                    A_PAD_LEAST + pad_back + steps(xmn) + d2_gap)
+    xmn_start = xd2_start - d2_gap - steps(xmn)
+    xmp_start = xd2_start - sky130.BREAK_STEPS - steps(xmp)
+    a_pad = xmn_start - pad_back
+    starts = {"XMN": xmn_start, "XD2": xd2_start, "XMP": xmp_start, "XD1": xd2_start}
+    ends = {"n": xd2_start + steps(xd2), "p": xd2_start + steps(xd1)}
 
-    # Each capacitor's gate contact sits on its first gate, and the pull-up
-    # starts two half pitches past CN's, so that its poly keeps poly.2 from it.
-    def pad_column(instance, start):
-        left = start * sky130.HALF_PITCH + gate_range(instance)[0]
-        length = instance.params["l"]
-        inset = sky130.POLY_LICON_ENC + sky130.CONTACT // 2
-        if length < 2 * inset:
-            return column_near(poly, left + length // 2)
-        return column_from(poly, left + inset)
+    # Capacitors fill each row on from the core. The nfet and the pfet of one
+    # clock share a gate contact, on the first gate of the one that starts
+    # later; the other moves right until its strip holds that contact.
+    instances = {"XMN": xmn, "XD2": xd2, "XMP": xmp, "XD1": xd1}
+    pads = {}
+    previous = {}
+    for clock, pair in zip(("ACLKP", "ACLKN"), CAPACITORS):
+        first, joined = {}, set()
+        for row, name in zip("np", pair):
+            if row in previous:
+                first[name] = ends[row] + joint(previous[row], name)
+                joined.add(name)
+            else:
+                first[name] = ends[row] + sky130.BREAK_STEPS
+        for _ in range(sky130.ROW_HEIGHT):
+            placed = {name: device(name) for name in pair}
+            columns_found = {name: pad_column(poly, placed[name], first[name]) for name in pair}
+            pad = max(columns_found.values())
+            short = [name for name in pair if not holds_pad(placed[name], first[name], pad)]
+            if not short:
+                break
+            name = short[0]
+            if columns_found[name] == pad:
+                raise ValueError(f"{name}: the gate contact of {clock} does not fit on a gate "
+                                 f"{params[name]['l']} nm long")
+            # a device that leaves its neighbour's column needs a full break
+            if name in joined:
+                joined.discard(name)
+                params[name].pop("first", None)
+                first[name] = max(first[name] + 1, ends["n" if name == pair[0] else "p"] + sky130.BREAK_STEPS)
+            else:
+                first[name] += 1
+        for row, name in zip("np", pair):
+            instances[name], starts[name] = placed[name], first[name]
+            ends[row] = first[name] + steps(placed[name])
+            previous[row] = name
+        pads[clock] = pad
 
-    cn_pad = pad_column(xcn, cn_start)
-    xmp_least = cn_pad + 2
-    while True:
-        xd2_start = xmn_start + steps(xmn) + d2_gap
-        xmp_start = xd2_start - sky130.BREAK_STEPS - steps(xmp)
-        if xmp_start >= xmp_least:
-            break
-        xmn_start += xmp_least - xmp_start
-
-    for instance, start in ((xcp, cp_start), (xcn, cn_start), (xmn, xmn_start), (xd2, xd2_start),
-                            (xmp, xmp_start), (xd1, xd2_start)):
-        design.place(grid=placement, inst=instance, mn=[start, 0])
-    last = max(placement.mn.bottom_right(instance)[0] for instance in (xd2, xd1))
-    sites = sky130.row_sites(placement[last, 0][0])
+    for name, instance in instances.items():
+        design.place(grid=placement, inst=instance, mn=[starts[name], 0])
+    sites = sky130.row_sites(placement[max(ends.values()), 0][0])
     design.place(grid=placement, inst=parts["frame"].generate(name="frame", params={"sites": sites}), mn=[0, 0])
 
     # contact columns by net
@@ -135,7 +180,10 @@ def build(schematic):
     diode_n = columns(xd2, li1, ("DN", "Y"))
     pullup = columns(xmp, li1, ("ACLKP", "DP"))
     diode_p = columns(xd1, li1, ("DP", "Y"))
-    vgnd = sorted(set(columns(xcp, li1, ("VGND",) * 2)["VGND"] + columns(xcn, li1, ("VGND",) * 2)["VGND"]))
+    rails = {}
+    for pair in CAPACITORS:
+        for name, net in zip(pair, ("VGND", "VPWR")):
+            rails.setdefault(net, set()).update(columns(instances[name], li1, (net, net))[net])
     dn = sorted(set(pulldown["DN"] + diode_n["DN"]))
 
     # gate contacts and their poly; a poly stub on the grid reaches half a
@@ -151,8 +199,7 @@ def build(schematic):
         if inside != pad:
             design.route(grid=poly, mn=[[pad, row], [inside, row]])
 
-    cp_pad = pad_column(xcp, cp_start)
-    a_pad = xmn_start - pad_back
+    cp_pad, cn_pad = pads["ACLKP"], pads["ACLKN"]
     design.via(grid=poly, mn=[[cp_pad, PAD], [cn_pad, PAD], [a_pad, PAD]])
     join(a_pad, strip(xmn, LOW))
     join(a_pad, strip(xmp, HIGH))
@@ -163,9 +210,11 @@ def build(schematic):
         raise ValueError("the gates of D1 and D2 share no column for a contact")
     design.via(grid=poly, mn=[[pad, PAD] for pad in y_pads])
 
-    # li1: capacitor diffusion to the VGND rail, diode drains to the Y strap
-    for k in vgnd:
+    # li1: capacitor diffusion to the rails, diode drains to the Y strap
+    for k in sorted(rails["VGND"]):
         design.route(grid=li1, mn=[[k, TRACK_VGND], [k, TRACK_ACLKN]])
+    for k in sorted(rails["VPWR"]):
+        design.route(grid=li1, mn=[[k, TRACK_ACLKP], [k, TRACK_VPWR]])
     y_columns = sorted(diode_n["Y"] + diode_p["Y"] + y_pads)
     design.route(grid=li1, mn=[[y_columns[0], TRACK_GATE], [y_columns[-1], TRACK_GATE]])
     for k in diode_n["Y"]:
@@ -193,13 +242,13 @@ def build(schematic):
         design.pin(name=net, grid=m2, mn=[[track, TRACK_ACLKN], [track, TRACK_ACLKP]])
     under_p, under_n = (column_near(m1, m2[track, 0][0]) for track in (clock_p, clock_n))
 
-    # ACLKN: pull-down sources and the CN gate
+    # ACLKN: pull-down sources and the capacitor gates
     contacts(TRACK_ACLKN, pulldown["ACLKN"])
     wire(TRACK_ACLKN, [under_n] + pulldown["ACLKN"])
     contacts(TRACK_GATE, [cn_pad])
     wire(TRACK_GATE, [cn_pad, under_n])
 
-    # ACLKP: pull-up sources and the CP gate
+    # ACLKP: pull-up sources and the capacitor gates
     contacts(TRACK_ACLKP, pullup["ACLKP"])
     wire(TRACK_ACLKP, [under_p] + pullup["ACLKP"])
     contacts(TRACK_GATE, [cp_pad])
