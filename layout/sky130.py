@@ -331,6 +331,10 @@ NDIFF_Y           = (235, 890)
 PDIFF_Y           = (1550, 2485)
 MIN_FINGER        = 420
 
+# A tapless cell wider than about 26 um, between two taps, fails Magic's LU.2
+# and LU.3; the frame refuses more sites than fit in that.
+LATCHUP_SITES     = 56
+
 # Source and drain li1 bars clear the li1 rails and the gate contact row by li.3.
 NBAR_Y            = (255, 935)
 PBAR_Y            = (1445, 2465)
@@ -455,6 +459,9 @@ def frame(params):
     sites = params["sites"]
     if sites < 1:
         raise ValueError(f"a cell needs at least one site, not {sites}")
+    if sites > LATCHUP_SITES:
+        raise ValueError(f"a tapless cell of {sites} sites is wider than the {LATCHUP_SITES} sites "
+                         f"that keep its diffusion within LU.2 and LU.3 of the row's taps")
     width = sites * SITE_WIDTH
     elements = [box(-WELL_OVERHANG, WELL_Y[0], width + WELL_OVERHANG, WELL_Y[1], "nwell"),
                 box(0, NSDM_Y[0], width, NSDM_Y[1], "nsdm"),

@@ -13,34 +13,37 @@ ROOT = Path(__file__).resolve().parents[2]
 HAND = ROOT / "tests" / "cases" / "layout" / "aqs_inv_1_hand.spice"
 
 # Hand calculation for the sizes of aqs_inv_1_hand.spice (um). A step is half
-# the poly pitch, 0.215, and the first contact column sits at step 2.
-#   XCP, XCN   = 0.65 x 4, one finger each: 4 + 2 * 0.055 + 0.17 = 4.28 rounds
-#                up to 20 steps; equal widths share the VGND column, so the
-#                columns sit at steps 2, 22 and 42
-#   XMN        = one finger of 0.42 after a break of 3 steps (0.645 >= 2 *
-#                0.125 + 0.27): source at step 45, drain at 47, its gate
-#                contact at step 44
-#   XD2        = 4 / 0.655 -> 7 fingers of 0.57 (3.99, -0.25%), joined to the
-#                pull-down's drain one step on: steps 48 to 62
-#   XMP        = 8 / 0.935 -> 9 fingers of 0.89 (8.01, +0.125%), a break before
-#                D1: steps 27 to 45
-#   XD1        = 4 / 0.935 -> 5 fingers of 0.8, steps 48 to 58
-#   width      = 62 * 0.215 + 0.125 + 0.135 = 13.59 -> 30 sites = 13.80
-#   A          = met1 gate row (y 1.19 +- 0.07), steps 42 to 46: x 9.03 to 9.89
-#   Y          = gate row over the D2 drains, steps 50 to 62: x 10.75 to 13.33
-#   ACLKP      = met2 track nearest the CP contact (step 4, x 0.86): x 0.69
-#   ACLKN      = met2 track nearest the CN contact (step 24, x 5.16): x 5.29
+# the poly pitch, 0.215; a finger of length L takes (L + 0.28) / 0.215 steps,
+# rounded up.
+#   XMP        = 3.5 / 0.935 -> 4 fingers of 0.875, 8 steps from step 2
+#   XD1        = 4 / 0.935 -> 5 fingers of 0.8, a break of 3 steps on: 13 to 23
+#   XD2        = 7 / 0.655 -> 11 fingers of 0.635 (6.985, -0.21%) under D1:
+#                13 to 35
+#   XMN        = 1.15 / 0.655 -> 2 fingers of 0.575 at L = 0.3, 3 steps each,
+#                one joint step before D2: 6 to 12; its first column is DN,
+#                so the A contact sits 3 steps left, at step 3
+#   XCPN       = 0.65 x 3, 16 steps from a break after D2: 38 to 54
+#   XCPP       = 0.9 x 5, 25 steps from a break after D1: 26 to 51; its gate
+#                holds the contact on XCPN's first gate, at step 40
+#   XCNN       = 0.65 x 4, 20 steps sharing XCPN's last column: 54 to 74
+#   XCNP       = 0.9 x 6, 30 steps sharing XCPP's last column: 51 to 81; its
+#                gate holds the contact on XCNN's first gate, at step 56
+#   width      = 81 * 0.215 + 0.125 + 0.135 = 17.675 -> 39 sites = 17.94
+#   A          = met1 gate row (y 1.19 +- 0.07), steps 1 to 5: x 0.215 to 1.075
+#   Y          = gate row over the D2 drains, steps 15 to 35: x 3.225 to 7.525
+#   ACLKP      = met2 track nearest the step 40 contact (x 8.6): x 8.51
+#   ACLKN      = met2 track nearest the step 56 contact (x 12.04): x 12.19
 #   clock pins = y 0.51 to 2.21 on the hd tracks, met2 ends 0.16 further
 EXPECTED = {
-    "SIZE":  (13.8, 2.72),
-    "VPWR":  (0.0, 2.48, 13.8, 2.96),
-    "VGND":  (0.0, -0.24, 13.8, 0.24),
-    "A":     (9.03, 1.12, 9.89, 1.26),
-    "Y":     (10.75, 1.12, 13.33, 1.26),
-    "ACLKP": (0.62, 0.35, 0.76, 2.37),
-    "ACLKN": (5.22, 0.35, 5.36, 2.37),
-    "VPB":   (-0.19, 1.305, 13.99, 2.91),
-    "VNB":   (0.0, 0.0, 13.8, 2.72),
+    "SIZE":  (17.94, 2.72),
+    "VPWR":  (0.0, 2.48, 17.94, 2.96),
+    "VGND":  (0.0, -0.24, 17.94, 0.24),
+    "A":     (0.215, 1.12, 1.075, 1.26),
+    "Y":     (3.225, 1.12, 7.525, 1.26),
+    "ACLKP": (8.44, 0.35, 8.58, 2.37),
+    "ACLKN": (12.12, 0.35, 12.26, 2.37),
+    "VPB":   (-0.19, 1.305, 18.13, 2.91),
+    "VNB":   (0.0, 0.0, 17.94, 2.72),
 }
 METAL_PINS = ["VPWR", "VGND", "A", "Y", "ACLKP", "ACLKN"]
 
@@ -73,7 +76,7 @@ def covered(rects, x, y):
 def test_size_in_sites(lef):
     width, height = (float(value) for value in re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", lef).groups())
     assert (width, height) == EXPECTED["SIZE"]
-    assert round(width / 0.46, 6) == 30
+    assert round(width / 0.46, 6) == 39
 
 
 def test_pins_in_port_order(lef):
