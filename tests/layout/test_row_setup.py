@@ -130,6 +130,14 @@ def test_frame_without_sites_fails():
     with pytest.raises(ValueError, match="at least one site, not 0"):
         sky130.frame({"sites": 0})
 
+
+# 56 sites are 25.76 um, the widest whole-site cell under 26 um
+def test_frame_at_the_latchup_limit():
+    _, _, outline = sky130.frame({"sites": 56})
+    assert outline.tolist() == [[0, 0], [25760, 2720]]
+    with pytest.raises(ValueError, match="a tapless cell of 57 sites is wider than the 56 sites"):
+        sky130.frame({"sites": 57})
+
 #------------------------------------------------------------------------------
 # Grids
 #------------------------------------------------------------------------------
