@@ -136,8 +136,7 @@ def build(schematic):
     # clock share a gate contact, on the first gate of the one that starts
     # later; the other moves right until its strip holds that contact.
     instances = {"XMN": xmn, "XD2": xd2, "XMP": xmp, "XD1": xd1}
-    pads = {}
-    previous = {}
+    pads, previous = {}, {}
     for clock, pair in zip(("ACLKP", "ACLKN"), CAPACITORS):
         first, joined = {}, set()
         for row, name in zip("np", pair):
@@ -146,15 +145,15 @@ def build(schematic):
                 joined.add(name)
             else:
                 first[name] = ends[row] + sky130.BREAK_STEPS
-        for _ in range(sky130.ROW_HEIGHT):
+        while True:
             placed = {name: device(name) for name in pair}
-            columns_found = {name: pad_column(poly, placed[name], first[name]) for name in pair}
-            pad = max(columns_found.values())
+            own = {name: pad_column(poly, placed[name], first[name]) for name in pair}
+            pad = max(own.values())
             short = [name for name in pair if not holds_pad(placed[name], first[name], pad)]
             if not short:
                 break
             name = short[0]
-            if columns_found[name] == pad:
+            if own[name] == pad:
                 raise ValueError(f"{name}: the gate contact of {clock} does not fit on a gate "
                                  f"{params[name]['l']} nm long")
             # a device that leaves its neighbour's column needs a full break
