@@ -26,7 +26,7 @@ DEVICES = {
 }
 
 # compensation capacitors by clock, nfet first
-CAPACITORS = (("XCPN", "XCPP"), ("XCNN", "XCNP"))
+CAPACITORS = {"ACLKP": ("XCPN", "XCPP"), "ACLKN": ("XCNN", "XCNP")}
 
 # hd met1 tracks; a landing on a track next to the gate row keeps two half
 # pitches in x from the row's own landings (met1.2)
@@ -137,7 +137,7 @@ def build(schematic):
     # later; the other moves right until its strip holds that contact.
     instances = {"XMN": xmn, "XD2": xd2, "XMP": xmp, "XD1": xd1}
     pads, previous = {}, {}
-    for clock, pair in zip(("ACLKP", "ACLKN"), CAPACITORS):
+    for clock, pair in CAPACITORS.items():
         first, joined = {}, set()
         for row, name in zip("np", pair):
             if row in previous:
@@ -180,7 +180,7 @@ def build(schematic):
     pullup = columns(xmp, li1, ("ACLKP", "DP"))
     diode_p = columns(xd1, li1, ("DP", "Y"))
     rails = {}
-    for pair in CAPACITORS:
+    for pair in CAPACITORS.values():
         for name, net in zip(pair, ("VGND", "VPWR")):
             rails.setdefault(net, set()).update(columns(instances[name], li1, (net, net))[net])
     dn = sorted(set(pulldown["DN"] + diode_n["DN"]))
