@@ -360,3 +360,79 @@ failing case.
      - The bench prints the delay as measured and no mismatch; signoff fails
        a lone maximum met only by being negative, and the row is listed.
      - substrate_aqs_pd2nw_inv_1 at ss, run C.
+
+5. Review of the Compensation Capacitors
+========================================
+
+An nfet capacitor gives 6.3 fF/um2 over a full clock ramp at tt, but an nfet
+finger is at most 0.655 um tall in the kit's frame, so nfet capacitors alone
+would make aqs_inv_1 28 to 40 um wide, past the 15 um that a tapless cell's
+diffusion may lie from the row's taps. A pfet_01v8_hvt with its source, drain
+and body on VPWR gives 4.5 fF/um2 in the n-well row; with its source and drain
+on VGND it gives only 1.6 fF/um2, because its channel never inverts. The
+proposed change was therefore that each clock's compensation capacitor is an
+nfet_01v8 to VGND and a pfet_01v8_hvt to VPWR in parallel, in place of
+architecture 2.6's capacitor to VGND. One reviewer, who had only the issue,
+the architecture and the proposal, worked it through on small ngspice decks
+with the sizes of the schematic study and an ideal 100 uH inductor between
+the clocks (the ring). The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - C1
+     - The ramp ratio does not bound the free clock extremes of MOS
+       capacitors: a design with half its area in nfets and half in pfets,
+       inside the band, gave an ACLKP trough of -0.350 V in the ring at tt
+       (the formula gives -0.271 V); nfet capacitors alone gave -0.596 V.
+     - high
+     - No fix in this issue. The band of the locked rows is necessary, not
+       sufficient (as finding A1 says), and the adiabatic bench takes the
+       ring at both corners and at 1.95 V.
+     - plan:bench:adiabatic; plan:miss:clock_ring.
+   * - C2
+     - The split between nfet and pfet was not fixed: nfet only on ACLKP and
+       pfet only on ACLKN, inside the band, drove ACLKP to -0.931 V and ACLKN
+       to 2.013 V in the ring at tt; the reverse shrank the swing to
+       0.150 V to 1.326 V.
+     - high
+     - Both clocks carry the same split, with the larger share of the area
+       in the pfet, as the one reviewed split that held the ring at 1.95 V
+       (65% pfet).
+     - cells/aqs_inv_1.spice; clockload_aqs_inv_1, run C.
+   * - C3
+     - The gate oxide of a pfet capacitor on ACLKP sees VPWR less the ACLKP
+       trough: 2.04 V at tt with the 65% split, against at most 1.95 V for
+       capacitors to VGND.
+     - medium
+     - Listed. The adiabatic bench bounds the trough, and the oxide rating
+       above 1.95 V is an open question for the specification.
+     - plan:miss:capacitor_oxide.
+   * - C4
+     - A 100 mV dip on VPWR moved the ACLKP trough by about 70 mV.
+     - medium
+     - Listed for the adiabatic bench, which keeps a margin for VPWR noise.
+     - plan:bench:adiabatic.
+   * - C5
+     - The pfet capacitors drive about 6.7 uA of peak body current per cell
+       through an n-well tied only by the row's taps.
+     - low
+     - Listed for the adiabatic bench with the well resistance.
+     - plan:bench:adiabatic.
+   * - C6
+     - With the clocks floating, a VPWR ramp at power-up pulls both clocks
+       to 0.89 V; no limit is broken.
+     - low
+     - The generator's start-up order goes with the generator.
+     - plan:macro:clock_generator.
+   * - C7
+     - The pfet capacitors' diffusion is also bound by the tap distance.
+     - low
+     - The layout is checked whole by Magic's rules.
+     - signoff drc of aqs_inv_1, run C.

@@ -102,7 +102,7 @@ def moved(first, second):
     names = sorted(set(first) | set(second))
     return [name for name in names
             if name not in first or name not in second
-            or abs(second[name] - first[name]) >= MOVE * abs(first[name])]
+            or (second[name] != first[name] and abs(second[name] - first[name]) >= MOVE * abs(first[name]))]
 
 
 #------------------------------------------------------------------------------
@@ -133,6 +133,8 @@ def test_a_figure_moved_by_one_percent_counts():
     assert moved({"a": 100.0, "b": -2.0}, {"a": 101.0, "b": -2.0199}) == ["a"]
     assert moved({"a": 100.0, "b": -2.0}, {"a": 99.0, "b": -1.98}) == ["a", "b"]
     assert moved({"a": 1.0}, {"a": 1.0, "c": 3.0}) == ["c"]
+    assert moved({"flag": 0.0}, {"flag": 0.0}) == []
+    assert moved({"flag": 0.0}, {"flag": 1.0}) == ["flag"]
 
 
 @pytest.mark.parametrize("config, bench", benches())
