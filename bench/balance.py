@@ -179,8 +179,11 @@ def figures(vin, vout, wave_rows, vdd):
     }
 
     # With a slow input edge the output can pass the middle before the input
-    # does; such a delay is printed as it is, and no mismatch is defined.
-    if rise > 0 and fall > 0:
+    # does. Such a delay is printed as it is, with no mismatch, and
+    # delays_positive says so, because a row with a lone maximum still passes
+    # a negative delay.
+    values["delays_positive"] = 1.0 if rise > 0 and fall > 0 else 0.0
+    if values["delays_positive"]:
         values["mismatch_pct"] = mismatch_pct(rise, fall)
     else:
         print(f"no mismatch: the {'rise' if rise <= 0 else 'fall'} delay is not positive", file=sys.stderr)

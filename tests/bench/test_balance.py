@@ -13,7 +13,7 @@ import benchlib
 ROOT = Path(__file__).resolve().parents[2]
 
 FIGURES = ["rise_ps", "fall_ps", "mismatch_pct", "middle_v", "low_share", "high_share",
-           "aclkp_charge_fc", "rise_90_ps", "output_charge_fc", "output_share"]
+           "aclkp_charge_fc", "rise_90_ps", "output_charge_fc", "output_share", "delays_positive"]
 
 
 #------------------------------------------------------------------------------
@@ -120,7 +120,7 @@ def test_output_that_does_not_move_is_an_error():
 # Figures from waveforms
 #------------------------------------------------------------------------------
 
-def synthetic(rise_at, fall_at):
+def synthetic(rise_at, fall_at, current_from=10):
     """Curve with the swing 0.4 to 0.6 V (middle 0.5 V) and edges whose outputs cross it at rise_at and fall_at ns."""
     curve = ([0.0, 0.4, 0.6, 1.0], [1.0, 0.651, 0.349, 0.0])
     rows = []
@@ -130,8 +130,8 @@ def synthetic(rise_at, fall_at):
         in_fall = 1.0 - in_rise
         out_rise = 0.0 if step < round(rise_at * 10) else 1.0
         out_fall = 1.0 if step < round(fall_at * 10) else 0.0
-        aclkp = -1e-6 if 10 <= step <= 110 else 0.0
-        sense = 0.5e-6 if 10 <= step <= 110 else 0.0
+        aclkp = -1e-6 if current_from <= step <= 110 else 0.0
+        sense = 0.5e-6 if current_from <= step <= 110 else 0.0
         rows.append([time, in_rise, out_rise, in_fall, out_fall, aclkp, sense])
     return curve, rows
 
@@ -154,6 +154,15 @@ def test_charge_and_share_by_hand():
     assert figures["rise_90_ps"] == pytest.approx(3790, abs=1)
     assert figures["aclkp_charge_fc"] == pytest.approx(3.04, rel=0.001)
     assert figures["output_share"] == pytest.approx(0.5, rel=0.02)
+
+
+@pytest.mark.parametrize("rise_at, fall_at, positive", [(4.0, 3.0, 1.0), (4.0, 0.8, 0.0), (0.8, 3.0, 0.0)])
+def test_output_ahead_of_its_input_is_no_delay(rise_at, fall_at, positive):
+    curve, rows = synthetic(rise_at, fall_at, current_from=5)
+    # An output that steps before the input's 0.95 ns crossing gives a negative delay.
+    figures = balance.figures(*curve, rows, 1.0)
+    assert figures["delays_positive"] == positive
+    assert ("mismatch_pct" in figures) == bool(positive)
 
 
 def test_output_that_never_crosses_fails():
