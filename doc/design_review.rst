@@ -357,9 +357,13 @@ failing case.
        slowly that the cell under test falls through the middle of the
        swing before its input rises through it: a negative fall delay.
      - low
-     - The bench prints the delay as measured and no mismatch; signoff fails
-       a lone maximum met only by being negative, and the row is listed.
-     - substrate_aqs_pd2nw_inv_1 at ss, run C.
+     - The bench prints the delay as measured, no mismatch, and
+       delays_positive = 0. signoff passes the locked row's lone maximum
+       with -9231 ps, although its help says such a figure fails, so the
+       own row substrate_delays_positive_aqs_pd2nw_inv_1 stands in; it fails
+       and is listed, and the locked row stands with a 'tool:' reason.
+     - substrate_aqs_pd2nw_inv_1 at ss, run C; tests/bench/test_balance.py
+       (a negative delay in either edge).
 
 5. Review of the Compensation Capacitors
 ========================================
@@ -402,9 +406,10 @@ the clocks (the ring). The findings are listed below.
        to 2.013 V in the ring at tt; the reverse shrank the swing to
        0.150 V to 1.326 V.
      - high
-     - Both clocks carry the same split, with the larger share of the area
-       in the pfet, as the one reviewed split that held the ring at 1.95 V
-       (65% pfet).
+     - Both clocks carry the same split, about 60% of the area in the pfet
+       (59% on ACLKP, 60% on ACLKN), near the one reviewed split that held
+       the ring at 1.95 V (65%). The ring itself is measured with the
+       adiabatic bench.
      - cells/aqs_inv_1.spice; clockload_aqs_inv_1, run C.
    * - C3
      - The gate oxide of a pfet capacitor on ACLKP sees VPWR less the ACLKP

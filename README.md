@@ -32,7 +32,7 @@ CELL.area_um2 of the signoff run named in doc/datasheet.rst.
 
 | Cell            | Function | Sites | Area (um2) | Kit peer                          |
 |-----------------|----------|-------|------------|-----------------------------------|
-| aqs_inv_1       | Y = !A   | SITES | AREA       | sky130_fd_sc_hd__inv_1 (3.75 um2) |
+| aqs_inv_1       | Y = !A   | 45    | 56.30      | sky130_fd_sc_hd__inv_1 (3.75 um2) |
 | aqs_pd2nw_inv_1 | Y = !A   | 27    | 33.78      | reference cell, pd2nw diodes      |
 
 A library cell has the kit's frame: met1 rails, the row n-well from
