@@ -407,7 +407,7 @@ the clocks (the ring). The findings are listed below.
        0.150 V to 1.326 V.
      - high
      - Both clocks carry the same split, about 60% of the area in the pfet
-       (59% on ACLKP, 60% on ACLKN), near the one reviewed split that held
+       (59% on ACLKP, 60% on ACLKN), near the one split of the review that held
        the ring at 1.95 V (65%). The ring itself is measured with the
        adiabatic bench.
      - cells/aqs_inv_1.spice; clockload_aqs_inv_1, run C.

@@ -276,16 +276,19 @@ def grids():
 #------------------------------------------------------------------------------
 
 
+def instance_shapes(element):
+    """(layer, purpose, box, None) of the rectangles of a placed virtual instance."""
+    matrix = transform.Mt(element.transform).T
+    return [(*native.layer, np.sort(element.xy + np.dot(native.xy, matrix), axis=0), None)
+            for native in element.native_elements.values() if isinstance(native, Rect)]
+
+
 def flat_shapes(design):
     """(layer, purpose, box, netname) of every Rect and Pin, with virtual instances flattened."""
     shapes = []
     for element in design.elements.values():
         if isinstance(element, VirtualInstance):
-            matrix = transform.Mt(element.transform).T
-            for native in element.native_elements.values():
-                if isinstance(native, Rect):
-                    corners = element.xy + np.dot(native.xy, matrix)
-                    shapes.append((*native.layer, np.sort(corners, axis=0), None))
+            shapes += instance_shapes(element)
         elif isinstance(element, Pin):
             shapes.append((element.layer[0], "pin", np.sort(element.xy, axis=0), element.netname))
         elif isinstance(element, Rect):
@@ -553,11 +556,7 @@ def routed_shapes(design):
     shapes = []
     for element in design.elements.values():
         if isinstance(element, VirtualInstance):
-            matrix = transform.Mt(element.transform).T
-            for native in element.native_elements.values():
-                if isinstance(native, Rect):
-                    corners = element.xy + np.dot(native.xy, matrix)
-                    shapes.append((*native.layer, np.sort(corners, axis=0), None))
+            shapes += instance_shapes(element)
         elif isinstance(element, Pin):
             corners = np.sort(element.xy, axis=0)
             shapes.append((element.layer[0], "drawing", corners, None))
