@@ -105,8 +105,9 @@ def edge_copy(cell, ports, bias, tag, source):
 
 def build_deck(cell, ports, environment, netlists, window=WINDOW_S, waves="waves.txt"):
     """Both edges of cell in one transient, each from its own operating point."""
-    bias = {"ACLKP": "aclkp", "ACLKN": "aclkn", "VPWR": "vpwr", "VPB": "vpwr",
-            "VGND": "vgnd", "VNB": "vnb"}
+    if not window > 10 * (EDGE_START_S + EDGE_RAMP_S):
+        raise benchlib.BenchError(f"window of {window:g} s is too short for an edge at {EDGE_START_S:g} s")
+    bias = transfer.BIAS
     ramp_end = EDGE_START_S + EDGE_RAMP_S
     rising = f"pwl(0 0 {EDGE_START_S:.6g} 0 {ramp_end:.6g} {{vdd}})"
     falling = f"pwl(0 {{vdd}} {EDGE_START_S:.6g} {{vdd}} {ramp_end:.6g} 0)"

@@ -198,6 +198,14 @@ def test_step_follows_the_window_within_its_bounds(tt_corner, cell_netlist, wind
     assert f"tran {step} {window:.6g} 0 {step}" in deck
 
 
+@pytest.mark.parametrize("window", [3e-9, 0.0, -40e-9, float("nan")])
+def test_window_too_short_is_an_error(tt_corner, cell_netlist, window):
+    environment = benchlib.environment({**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)})
+    ports = benchlib.subckt_ports(cell_netlist.read_text(), "aqs_pd2nw_inv_1")
+    with pytest.raises(benchlib.BenchError, match="too short"):
+        balance.build_deck("aqs_pd2nw_inv_1", ports, environment, [cell_netlist], window)
+
+
 def test_pnp_copy_takes_its_own_name(cell_netlist):
     text, count = balance.pnp_copy(cell_netlist.read_text(), "aqs_pd2nw_inv_1")
     assert count == 2
