@@ -181,8 +181,7 @@ n-well islands, each with its junction to the substrate added by its benches.
 The reference cell is also measured with the kit's PNP
 sky130_fd_pr__pnp_05v5_W0p68L0p68 in place of each junction (emitter at the
 anode, base at the cathode, collector at VNB, scaled by the drawn area). The
-figures are given in the following table, all from run C except the ss delays
-of the reference cell without the PNP (run B).
+figures are given in the following table, all from run C.
 
 ===============================================  ==============  ===============  ===================
 Figure                                           aqs_inv_1       aqs_pd2nw_inv_1  aqs_pd2nw_inv_1, PNP
@@ -231,7 +230,7 @@ design limit.
 6. Runs
 =======
 
-The figures above come from the runs in the following table.
+The figures above come from the run in the following table.
 
 =====  ==========================================================================
 Run    What was run
@@ -239,7 +238,6 @@ Run    What was run
 C      .ci/run on a clean clone of commit 269dd89 with an empty HOME: make test,
        then signoff run signoff/aqs.toml (SIGNOFF OPEN) and signoff run
        signoff/pd2nw.toml (SIGNOFF OPEN); figures from
-       build/signoff/{aqs,pd2nw}/spec/*/*/command.log and report.json
-B      signoff sim signoff/pd2nw.toml balance_aqs_pd2nw_inv_1 --corner
-       ss_025C_1v60 on the same design
+       build/signoff/{aqs,pd2nw}/spec/*/*/command.log and report.json. The
+       same run on commit 3f27be0 gave the same figures.
 =====  ==========================================================================
