@@ -38,8 +38,8 @@ Pin      Direction  Layer   Use
 =======  =========  ======  =============================================
 A        input      met1    signal
 Y        output     met1    signal
-ACLKP    inout      met2    charging clock, vertical track x = 0.69 um
-ACLKN    inout      met2    discharging clock, vertical track x = 5.29 um
+ACLKP    inout      met2    charging clock, vertical track x = 9.89 um
+ACLKN    inout      met2    discharging clock, vertical track x = 14.95 um
 VPWR     inout      met1    power rail
 VGND     inout      met1    ground rail
 VPB      inout      nwell   pfet body, tied by the row's tap cells
@@ -55,9 +55,9 @@ cells in rows of either orientation. The clock pins span y = 0.35 um to
 -----------
 
 The devices were sized on the schematic with the fingers that the layout
-draws, because the kit's models of fingers 0.575 um to 0.935 um wide cost
-about 10 mV of transfer margin against single wide devices. The sizes are
-listed in the following table.
+draws, because the kit's models of fingers 0.575 um to 0.935 um wide gave
+less transfer margin than single devices of the same total width. The sizes
+are listed in the following table.
 
 =====  =============  ========================  ========================
 Name   Device         Size (W / L, um)          Connection
@@ -80,8 +80,8 @@ The capacitors hold C_P / C_N within 0.733 to 1.00 in both input states.
 --------
 
 The cell is 45 sites wide (20.70 um by 2.72 um, 56.30 um2), 15.0 times the
-3.75 um2 of sky130_fd_sc_hd__inv_1. The compensation capacitors take about
-two thirds of both rows. Figure aqs_inv_1.area_um2 of run C.
+3.75 um2 of sky130_fd_sc_hd__inv_1. The compensation capacitors take more
+than half of each row. Figure aqs_inv_1.area_um2 of run C.
 
 3. Measured Figures of aqs_inv_1
 ================================
