@@ -335,10 +335,11 @@ failing case.
      - medium
      - Taken up for aqs_inv_1 with the DC-mode characterisation issue,
        which states the swing.
-     - plan:stated_swing_margin.
+     - plan:stated_swing.
    * - D3
      - At gmin 1e-15 S the chain low level of aqs_inv_1 moved by 5% and
-       f(VDD) by 2% when gmin fell one more decade.
+       f(VDD) by 2% when gmin fell one more decade (transfer bench at tt on
+       the first extracted layout of aqs_inv_1, before its final sizing).
      - medium
      - gmin is 1e-16 S in both configurations, where one more decade moves
        every bench figure by less than 1%.
