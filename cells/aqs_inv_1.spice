@@ -3,16 +3,18 @@
 *------------------------------------------------------------------------------
 
 * D1 and D2 are transistors with the gate on the output, so each conducts
-* only from the clock side to the output or back (architecture 2.1).
+* only from the clock side to the output or back (architecture 2.1). Each
+* device is written as the fingers that the layout draws, because the kit's
+* models of narrow fingers give less transfer margin than one wide device.
 .subckt aqs_inv_1 A ACLKN ACLKP VGND VNB VPB VPWR Y
 
 * charging path
-XMP  DP A  ACLKP VPB sky130_fd_pr__pfet_01v8_hvt w=4.375 l=0.16
-XD1  Y  Y  DP    VPB sky130_fd_pr__pfet_01v8_hvt w=8.4   l=0.15
+XMP  DP A  ACLKP VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=0.16 m=5
+XD1  Y  Y  DP    VPB sky130_fd_pr__pfet_01v8_hvt w=0.935 l=0.15 m=9
 
 * discharging path
-XD2  Y  Y  DN    VNB sky130_fd_pr__nfet_01v8     w=7     l=0.15
-XMN  DN A  ACLKN VNB sky130_fd_pr__nfet_01v8     w=1.15  l=0.4
+XD2  Y  Y  DN    VNB sky130_fd_pr__nfet_01v8     w=0.635 l=0.15 m=11
+XMN  DN A  ACLKN VNB sky130_fd_pr__nfet_01v8     w=0.575 l=0.4  m=2
 
 * Compensation: each clock sees an nfet to VGND and a pfet to VPWR, which
 * keep C_P / C_N within 0.733 to 1.00 in both input states.

@@ -55,17 +55,17 @@ cells in rows of either orientation. The clock pins span y = 0.35 um to
 -----------
 
 The devices were sized on the schematic with the fingers that the layout
-draws, because the kit's models of fingers 0.575 um to 0.935 um wide gave
-less transfer margin than single devices of the same total width. The sizes
-are listed in the following table.
+draws, and the schematic names them (m), because the kit's models of fingers
+0.575 um to 0.935 um wide gave less transfer margin than single devices of
+the same total width. The sizes are listed in the following table.
 
 =====  =============  ========================  ========================
-Name   Device         Size (W / L, um)          Connection
+Name   Device         Fingers x W / L (um)      Connection
 =====  =============  ========================  ========================
-XMP    pfet_01v8_hvt  4.375 / 0.16, 5 fingers   pull-up, ACLKP to DP
-XD1    pfet_01v8_hvt  8.4 / 0.15, 9 fingers     D1, DP to Y, gate on Y
-XD2    nfet_01v8      7 / 0.15, 11 fingers      D2, Y to DN, gate on Y
-XMN    nfet_01v8      1.15 / 0.4, 2 fingers     pull-down, DN to ACLKN
+XMP    pfet_01v8_hvt  5 x 0.875 / 0.16         pull-up, ACLKP to DP
+XD1    pfet_01v8_hvt  9 x 0.935 / 0.15         D1, DP to Y, gate on Y
+XD2    nfet_01v8      11 x 0.635 / 0.15        D2, Y to DN, gate on Y
+XMN    nfet_01v8      2 x 0.575 / 0.4          pull-down, DN to ACLKN
 XCPN   nfet_01v8      0.65 / 4.3                ACLKP to VGND
 XCPP   pfet_01v8_hvt  0.93 / 4.4                ACLKP to VPWR
 XCNN   nfet_01v8      0.65 / 5.3                ACLKN to VGND
