@@ -62,14 +62,14 @@ the same total width. The sizes are listed in the following table.
 =====  =============  ========================  ========================
 Name   Device         Fingers x W / L (um)      Connection
 =====  =============  ========================  ========================
-XMP    pfet_01v8_hvt  5 x 0.875 / 0.16         pull-up, ACLKP to DP
-XD1    pfet_01v8_hvt  9 x 0.935 / 0.15         D1, DP to Y, gate on Y
-XD2    nfet_01v8      11 x 0.635 / 0.15        D2, Y to DN, gate on Y
-XMN    nfet_01v8      2 x 0.575 / 0.4          pull-down, DN to ACLKN
-XCPN   nfet_01v8      0.65 / 4.3                ACLKP to VGND
-XCPP   pfet_01v8_hvt  0.93 / 4.4                ACLKP to VPWR
-XCNN   nfet_01v8      0.65 / 5.3                ACLKN to VGND
-XCNP   pfet_01v8_hvt  0.93 / 5.6                ACLKN to VPWR
+XMP    pfet_01v8_hvt  5 x 0.875 / 0.16          pull-up, ACLKP to DP
+XD1    pfet_01v8_hvt  9 x 0.935 / 0.15          D1, DP to Y, gate on Y
+XD2    nfet_01v8      11 x 0.635 / 0.15         D2, Y to DN, gate on Y
+XMN    nfet_01v8      2 x 0.575 / 0.4           pull-down, DN to ACLKN
+XCPN   nfet_01v8      1 x 0.65 / 4.3            ACLKP to VGND
+XCPP   pfet_01v8_hvt  1 x 0.93 / 4.4            ACLKP to VPWR
+XCNN   nfet_01v8      1 x 0.65 / 5.3            ACLKN to VGND
+XCNP   pfet_01v8_hvt  1 x 0.93 / 5.6            ACLKN to VPWR
 =====  =============  ========================  ========================
 
 Each clock carries a compensation capacitor built from an nfet to VGND and a
