@@ -290,7 +290,10 @@ def flat_shapes(design):
         if isinstance(element, VirtualInstance):
             shapes += instance_shapes(element)
         elif isinstance(element, Pin):
-            shapes.append((element.layer[0], "pin", np.sort(element.xy, axis=0), element.netname))
+            corners = np.sort(element.xy, axis=0)
+            if element.netname:
+                shapes.append((element.layer[0], "drawing", corners, None))
+            shapes.append((element.layer[0], "pin", corners, element.netname))
         elif isinstance(element, Rect):
             shapes.append((*element.layer, np.sort(element.xy, axis=0), None))
     return shapes
@@ -298,22 +301,7 @@ def flat_shapes(design):
 
 def export_gds(design, path, labels=()):
     """Write the design as one flat GDS cell; labels are (layer, purpose, text, x, y)."""
-    import klayout.db as db
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell(design.name)
-    for layer, purpose, corners, netname in flat_shapes(design):
-        number = LAYERS[(layer, purpose)]
-        (x0, y0), (x1, y1) = corners.tolist()
-        cell.shapes(layout.layer(*number)).insert(db.Box(x0, y0, x1, y1))
-        if netname and purpose == "pin":
-            cell.shapes(layout.layer(*LAYERS[(layer, "drawing")])).insert(db.Box(x0, y0, x1, y1))
-            cell.shapes(layout.layer(*LAYERS[(layer, "label")])).insert(db.Text(netname, db.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
-    for layer, purpose, text, x, y in labels:
-        cell.shapes(layout.layer(*LAYERS[(layer, purpose)])).insert(db.Text(text, db.Trans(x, y)))
-    layout.write(str(path))
-    return path
+    return write_shapes(design.name, flat_shapes(design), path, labels)
 
 #------------------------------------------------------------------------------
 # Row frame (nm)
@@ -569,12 +557,17 @@ def routed_shapes(design):
 
 def write_design(design, path, labels=()):
     """Write the design as one flat GDS cell; a pin is labelled with its net on its layer's label purpose."""
+    return write_shapes(design.name, routed_shapes(design), path, labels)
+
+
+def write_shapes(name, shapes, path, labels=()):
+    """One flat GDS cell of (layer, purpose, box, text) shapes, a text labelling its box on the layer's label purpose."""
     import klayout.db as db
 
     layout = db.Layout()
     layout.dbu = 0.001
-    cell = layout.create_cell(design.name)
-    for layer, purpose, corners, text in routed_shapes(design):
+    cell = layout.create_cell(name)
+    for layer, purpose, corners, text in shapes:
         (x0, y0), (x1, y1) = corners.tolist()
         cell.shapes(layout.layer(*LAYERS[(layer, purpose)])).insert(db.Box(int(x0), int(y0), int(x1), int(y1)))
         if text:
