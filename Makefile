@@ -12,14 +12,19 @@ LIBRARY   := aqs_inv_1
 REFERENCE := aqs_pd2nw_inv_1
 CONFIGS   := signoff/aqs.toml signoff/pd2nw.toml
 
+CORNERS   := tt_025C_1v80 ss_025C_1v60
+JOBS      ?= $(shell nproc)
+
 CELLS     := $(LIBRARY) $(REFERENCE)
 GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 NETLIST   := $(LIBRARY:%=build/extracted/%.spice) $(REFERENCE:%=build/extracted_rs0/%.spice)
+LIB       := $(CORNERS:%=build/lib/aqs_%.lib)
+VERILOG   := $(LIBRARY:%=build/verilog/%.v)
 
-.PHONY: all gds lef extracted views test pytest signoff clean
+.PHONY: all gds lef extracted lib verilog views test pytest signoff clean
 
-all: gds lef extracted
+all: gds lef extracted lib verilog
 
 # Python packages of the layout generators and tests
 $(PACKAGES): requirements.txt
@@ -52,9 +57,28 @@ build/extracted_rs0/%.spice: build/magic/%.spice bench/zero_rs_int.py
 	@mkdir -p $(@D)
 	python3 bench/zero_rs_int.py $< $@
 
+# DC-mode characterisation of each library cell at every corner, then the
+# Liberty of each corner and the Verilog models with delays from it
+lib: $(LIB)
+verilog: $(VERILOG)
+
+CHARACTERISER := char/characterise.py char/index.toml bench/configuration.py bench/benchlib.py signoff/aqs.toml
+
+build/char/%.done: build/extracted/%.spice $(CHARACTERISER) $(PACKAGES)
+	$(PYTHON) char/characterise.py signoff/aqs.toml --cells $* --out build/char --jobs $(JOBS)
+	touch $@
+
+build/lib/aqs_%.lib: $(LIBRARY:%=build/char/%.done) char/liberty.py $(LIBRARY:%=build/lef/%.lef)
+	$(PYTHON) char/liberty.py $(LIBRARY:%=build/char/%.$*.json) --lef build/lef/{cell}.lef -o $@
+
+build/verilog/%.v: $(LIB) char/verilog.py
+	$(PYTHON) char/verilog.py $* $(LIB) --verilog $@
+
 # committed copies of the generated views
 views: all
 	cp $(LEF) lef/
+	cp $(LIB) lib/
+	cp $(VERILOG) cells/
 
 test: all pytest signoff
 

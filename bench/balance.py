@@ -6,6 +6,7 @@ import argparse
 import sys
 
 import benchlib
+import configuration
 import transfer
 
 LOAD_STAGES    = 4
@@ -103,14 +104,19 @@ def edge_copy(cell, ports, bias, tag, source):
     return lines
 
 
-def build_deck(cell, ports, environment, netlists, window=WINDOW_S, waves="waves.txt"):
-    """Both edges of cell in one transient, each from its own operating point."""
+def build_deck(cell, ports, environment, netlists, window=WINDOW_S, waves="waves.txt", drive=None):
+    """Both edges of cell in one transient, each from its own operating point.
+
+    The driver's input steps between the rails, or between the two levels
+    given in drive.
+    """
     if not window > 10 * (EDGE_START_S + EDGE_RAMP_S):
         raise benchlib.BenchError(f"window of {window:g} s is too short for an edge at {EDGE_START_S:g} s")
     bias = transfer.BIAS
     ramp_end = EDGE_START_S + EDGE_RAMP_S
-    rising = f"pwl(0 0 {EDGE_START_S:.6g} 0 {ramp_end:.6g} {{vdd}})"
-    falling = f"pwl(0 {{vdd}} {EDGE_START_S:.6g} {{vdd}} {ramp_end:.6g} 0)"
+    low, high = ("0", "{vdd}") if drive is None else (f"{drive[0]:.6g}", f"{drive[1]:.6g}")
+    rising = f"pwl(0 {low} {EDGE_START_S:.6g} {low} {ramp_end:.6g} {high})"
+    falling = f"pwl(0 {high} {EDGE_START_S:.6g} {high} {ramp_end:.6g} {low})"
     step = min(max(window / STEPS_IN_WINDOW, MAX_STEP_S[0]), MAX_STEP_S[1])
 
     # The rise copy's source rises, so its DUT input falls and its output rises.
@@ -135,6 +141,20 @@ def build_deck(cell, ports, environment, netlists, window=WINDOW_S, waves="waves
     return "\n".join(lines) + "\n"
 
 
+def inverse(vin, vout, level):
+    """Input at which the falling DC curve reaches level."""
+    for index in range(len(vin) - 1):
+        upper, lower = vout[index], vout[index + 1]
+        if upper >= level >= lower and upper != lower:
+            return vin[index] + (upper - level) / (upper - lower) * (vin[index + 1] - vin[index])
+    raise benchlib.BenchError(f"the DC curve never reaches {level:.4g} V")
+
+
+def stated_drive(vin, vout, stated):
+    """Driver input levels that hold its output, the input under test, at H and at L."""
+    return inverse(vin, vout, stated.high), inverse(vin, vout, stated.low)
+
+
 def pnp_copy(text, cell):
     """The netlist with the kit PNP in each pd2nw's place, under the name CELL_pnp."""
     replaced, count = benchlib.replace_pd2nw_with_pnp(text)
@@ -145,9 +165,19 @@ def pnp_copy(text, cell):
 # Figures
 #------------------------------------------------------------------------------
 
-def figures(vin, vout, wave_rows, vdd):
+def edge_slew(times, values, low, high, marks, direction, what):
+    """Time between two marks, as shares of low to high, on an edge."""
+    levels = [low + mark * (high - low) for mark in marks]
+    if direction == "fall":
+        levels.reverse()
+    first = crossing(times, values, levels[0], direction, EDGE_START_S, what)
+    return crossing(times, values, levels[1], direction, first, what) - first
+
+
+def figures(vin, vout, wave_rows, vdd, stated=None):
     swing = transfer.choose_swing(vin, vout)
-    middle = (swing.low + swing.high) / 2
+    low, high = (stated.low, stated.high) if stated else (swing.low, swing.high)
+    middle = (low + high) / 2
 
     columns = list(zip(*wave_rows))
     times = list(columns[0])
@@ -173,6 +203,7 @@ def figures(vin, vout, wave_rows, vdd):
         "middle_v":         middle,
         "low_share":        swing.low / vdd,
         "high_share":       swing.high / vdd,
+        "stated":           1.0 if stated else 0.0,
         "aclkp_charge_fc":  drawn * 1e15,
         "rise_90_ps":       (done - EDGE_START_S) * 1e12,
         "output_charge_fc": delivered * 1e15,
@@ -184,6 +215,13 @@ def figures(vin, vout, wave_rows, vdd):
     # delays_positive says so, because a row with a lone maximum still passes
     # a negative delay.
     values["delays_positive"] = 1.0 if rise > 0 and fall > 0 else 0.0
+
+    # The input edges' slews as the Liberty index reads them, on the stated swing
+    if stated:
+        percent = configuration.thresholds(low / vdd, high / vdd)
+        marks = (percent.slew_lower / 100, percent.slew_upper / 100)
+        values["input_fall_slew_ps"] = edge_slew(times, in_rise, low, high, marks, "fall", "the falling input") * 1e12
+        values["input_rise_slew_ps"] = edge_slew(times, in_fall, low, high, marks, "rise", "the rising input") * 1e12
     if values["delays_positive"]:
         values["mismatch_pct"] = mismatch_pct(rise, fall)
     else:
@@ -195,7 +233,7 @@ def figures(vin, vout, wave_rows, vdd):
 # Bench
 #------------------------------------------------------------------------------
 
-def run(cell, pnp, window, islands):
+def run(cell, pnp, window, islands, stated_config, from_stated=False):
     environment = benchlib.environment()
     netlist, text = benchlib.bench_netlist(environment, cell, islands)
     ports = benchlib.subckt_ports(text, cell)
@@ -216,13 +254,22 @@ def run(cell, pnp, window, islands):
         edge_cell = f"{cell}_pnp"
         name = f"substrate_{cell}"
 
+    stated = None
+    if stated_config:
+        stated = configuration.levels(configuration.read(stated_config), cell, "A", environment.vdd)
+    drive = None
+    if from_stated:
+        if not stated:
+            raise benchlib.BenchError("--from-stated needs --stated")
+        drive = stated_drive(vin, vout, stated)
+
     waves = environment.directory / f"{name}.waves.txt"
     waves.unlink(missing_ok=True)
-    deck = build_deck(edge_cell, ports, environment, netlists, window, waves.name)
+    deck = build_deck(edge_cell, ports, environment, netlists, window, waves.name, drive)
     output = benchlib.run_deck(deck, name, environment.directory)
     benchlib.check_reached(output, "sim_end", window, name)
     wave_rows = benchlib.read_columns(waves, 1 + len(WAVES))
-    benchlib.print_figures(figures(vin, vout, wave_rows, environment.vdd))
+    benchlib.print_figures(figures(vin, vout, wave_rows, environment.vdd, stated))
 
 
 def main(arguments=None):
@@ -234,8 +281,13 @@ def main(arguments=None):
                         help=f"transient window in seconds (default {WINDOW_S:g})")
     parser.add_argument("--islands", metavar="GDS",
                         help="add a junction to VNB for each n-well island drawn in GDS")
+    parser.add_argument("--stated", metavar="CONFIG",
+                        help="take delays at the middle of the stated swing of the cell in CONFIG")
+    parser.add_argument("--from-stated", action="store_true",
+                        help="start the input under test at the stated levels, as the Liberty arcs do")
     options = parser.parse_args(arguments)
-    return benchlib.command("balance", lambda: run(options.cell, options.pnp, options.window, options.islands))
+    return benchlib.command("balance", lambda: run(options.cell, options.pnp, options.window, options.islands,
+                                                     options.stated, options.from_stated))
 
 
 if __name__ == "__main__":

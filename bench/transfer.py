@@ -8,15 +8,18 @@ import sys
 from dataclasses import dataclass
 
 import benchlib
+import configuration
 
 SWEEP_STEP_V = 0.001
 CHAIN_STAGES = 6
 MARGIN_V     = 0.05
 
-# transient chain at the stated levels (design review, R9)
+# transient chain at the stated levels (design review, R9); the logic check
+# judges each output 0.9 step_ns after its input changes
 STEP_AT_S    = 1e-9
 STEP_RAMP_S  = 0.1e-9
-READ_AFTER_S = (10e-9, 50e-9)
+READ_AFTER_S = {"10ns": 10e-9, "50ns": 50e-9}
+JUDGED_SHARE = 0.9
 CHAIN_MAX_STEP_S = 20e-12
 CHAIN_BUDGET = 200000
 
@@ -156,10 +159,11 @@ def measure_curve(cell, ports, environment, netlist, name):
     return [row[0] for row in rows], [row[1] for row in rows], [row[2] for row in rows]
 
 
-def chain_deck(cell, ports, environment, netlist, low, high):
+def chain_deck(cell, ports, environment, netlist, low, high, reads=None):
     """Two chains of six driven by a step between low and high, one up and one down."""
+    reads = READ_AFTER_S if reads is None else reads
     ramp_end = STEP_AT_S + STEP_RAMP_S
-    stop = STEP_AT_S + max(READ_AFTER_S)
+    stop = STEP_AT_S + max(reads.values())
     lines = [f"* chain_{cell} {environment.corner}",
              f".include {environment.header}",
              f".include {netlist}",
@@ -178,14 +182,14 @@ def chain_deck(cell, ports, environment, netlist, low, high):
             lines.append(benchlib.instance(f"{tag.upper()}{stage}", cell, ports, nets))
         lines.append("")
 
-    reads = []
+    measures = []
     names = []
-    for after in READ_AFTER_S:
+    for label, after in reads.items():
         at = STEP_AT_S + after
         for tag in ("up", "down"):
             for stage in (1, CHAIN_STAGES):
-                name = f"{tag}_stage{stage}_{after * 1e9:.0f}ns"
-                reads.append(f"meas tran {name} find v({tag}{stage}) at={at:.6g}")
+                name = f"{tag}_stage{stage}_{label}"
+                measures.append(f"meas tran {name} find v({tag}{stage}) at={at:.6g}")
                 names.append(name)
     lines += [benchlib.control_block(
                   f"dc VCHAIN 0 {environment.vdd} {environment.vdd}",
@@ -196,27 +200,38 @@ def chain_deck(cell, ports, environment, netlist, low, high):
                   f"tran {CHAIN_MAX_STEP_S:.6g} {stop:.6g} 0 {CHAIN_MAX_STEP_S:.6g}",
                   "let sim_end = time[length(time) - 1]",
                   "print sim_end",
-                  *reads),
+                  *measures),
               ".end"]
     return "\n".join(lines) + "\n", names, stop
+
+
+def heads_high(name):
+    """Stage 1 inverts the step and stage 6 follows it."""
+    tag, stage, _ = name.split("_")
+    return (tag == "up") == (stage == f"stage{CHAIN_STAGES}")
 
 
 def chain_figures(levels, vdd):
     """Step levels as shares of VDD, named by the level each output heads for."""
     figures = {}
     for name, value in levels.items():
-        tag, stage, after = name.split("_")
-        # Stage 1 inverts the step and stage 6 follows it.
-        heads_high = (tag == "up") == (stage == f"stage{CHAIN_STAGES}")
-        figures[f"{stage}_{'high' if heads_high else 'low'}_{after}_share"] = value / vdd
+        _, stage, label = name.split("_")
+        figures[f"{stage}_{'high' if heads_high(name) else 'low'}_{label}_share"] = value / vdd
     return figures
+
+
+def step_slack(levels, low, high):
+    """Least distance (V) by which the judged outputs lie beyond the stated levels."""
+    if not levels:
+        raise ValueError("no chain level to judge")
+    return min(value - high if heads_high(name) else low - value for name, value in levels.items())
 
 
 #------------------------------------------------------------------------------
 # Bench
 #------------------------------------------------------------------------------
 
-def run(cell, pnp, islands):
+def run(cell, pnp, islands, stated_config):
     environment = benchlib.environment()
     netlist, text = benchlib.bench_netlist(environment, cell, islands)
     ports = benchlib.subckt_ports(text, cell)
@@ -250,7 +265,26 @@ def run(cell, pnp, islands):
         "aclkp_static_at_high_na": -value_at(vin, current, swing.high) * 1e9,
     }
 
-    deck, names, stop = chain_deck(cell, ports, environment, netlist, swing.low, swing.high)
+    # The chain steps between the stated levels where they are given, and is
+    # judged when the logic check judges an output.
+    low, high, reads = swing.low, swing.high, READ_AFTER_S
+    if stated_config:
+        config = configuration.read(stated_config)
+        stated = configuration.levels(config, cell, "A", vdd)
+        step = configuration.step_ns(config, cell) * 1e-9
+        low, high = stated.low, stated.high
+        reads = {"judged": JUDGED_SHARE * step, "step": step}
+        figures.update({
+            "stated_low_share":   low / vdd,
+            "stated_high_share":  high / vdd,
+            "stated_margin_mv":   min(value_at(vin, vout, low) - high, low - value_at(vin, vout, high)) * 1e3,
+            "y_at_stated_low_v":  value_at(vin, vout, low),
+            "y_at_stated_high_v": value_at(vin, vout, high),
+            "aclkp_static_at_stated_low_na":  -value_at(vin, current, low) * 1e9,
+            "aclkp_static_at_stated_high_na": -value_at(vin, current, high) * 1e9,
+        })
+
+    deck, names, stop = chain_deck(cell, ports, environment, netlist, low, high, reads)
     output = benchlib.run_deck(deck, f"{name}_chain", environment.directory)
     benchlib.check_reached(output, "sim_end", stop, f"{name}_chain")
     chain = benchlib.parse_figures(output, ["chain_low_v", "chain_high_v"])
@@ -260,7 +294,11 @@ def run(cell, pnp, islands):
         "chain_low_share":  chain["chain_low_v"] / vdd,
         "chain_high_share": chain["chain_high_v"] / vdd,
     })
-    figures.update(chain_figures(benchlib.parse_figures(output, names), vdd))
+    levels = benchlib.parse_figures(output, names)
+    figures.update(chain_figures(levels, vdd))
+    if stated_config:
+        judged = {name: value for name, value in levels.items() if name.endswith("_judged")}
+        figures["step_slack_mv"] = step_slack(judged, low, high) * 1e3
     if pnp:
         figures["pnp_junctions"] = junctions
     benchlib.print_figures(figures)
@@ -273,8 +311,10 @@ def main(arguments=None):
                         help="put the kit PNP in place of every pd2nw junction")
     parser.add_argument("--islands", metavar="GDS",
                         help="add a junction to VNB for each n-well island drawn in GDS")
+    parser.add_argument("--stated", metavar="CONFIG",
+                        help="judge the stated levels and step of the cell in CONFIG")
     options = parser.parse_args(arguments)
-    return benchlib.command("transfer", lambda: run(options.cell, options.pnp, options.islands))
+    return benchlib.command("transfer", lambda: run(options.cell, options.pnp, options.islands, options.stated))
 
 
 if __name__ == "__main__":

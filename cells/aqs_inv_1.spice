@@ -9,7 +9,7 @@
 .subckt aqs_inv_1 A ACLKN ACLKP VGND VNB VPB VPWR Y
 
 * charging path
-XMP  DP A  ACLKP VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=0.16 m=5
+XMP  DP A  ACLKP VPB sky130_fd_pr__pfet_01v8_hvt w=0.875 l=0.16 m=3
 XD1  Y  Y  DP    VPB sky130_fd_pr__pfet_01v8_hvt w=0.935 l=0.15 m=9
 
 * discharging path
@@ -18,8 +18,8 @@ XMN  DN A  ACLKN VNB sky130_fd_pr__nfet_01v8     w=0.575 l=0.4  m=2
 
 * Compensation: each clock sees an nfet to VGND and a pfet to VPWR, which
 * keep C_P / C_N within 0.733 to 1.00 in both input states.
-XCPN VGND ACLKP VGND VNB sky130_fd_pr__nfet_01v8     w=0.65 l=4.3
-XCPP VPWR ACLKP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.93 l=4.4
+XCPN VGND ACLKP VGND VNB sky130_fd_pr__nfet_01v8     w=0.65 l=4.4
+XCPP VPWR ACLKP VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.93 l=4.6
 XCNN VGND ACLKN VGND VNB sky130_fd_pr__nfet_01v8     w=0.65 l=5.3
 XCNP VPWR ACLKN VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.93 l=5.6
 .ends

@@ -14,12 +14,13 @@ from ACLKP through the pfet_01v8_hvt pull-up and diode D1; a falling output is
 discharged through diode D2 and the nfet_01v8 pull-down into ACLKN. In DC mode
 ACLKP is held at VDD and ACLKN at 0 V, and the cell is a reduced-swing static
 gate. All figures below are DC mode, on the extracted netlists that signoff
-simulates, with gmin at 1e-16 S.
+simulates, with gmin at 1e-17 S for aqs_inv_1 and 1e-16 S for the reference
+cell.
 
 The specification names the kit's p+/n-well diode
 sky130_fd_pr__diode_pd2nw_05v5 for D1 and D2. That junction is also the
 emitter and base of the kit's vertical PNP into the substrate, and with the
-PNP in place the pd2nw inverter rises in 1.19 us at ss (section 4). The
+PNP in place the pd2nw inverter rises in 1.24 us at ss (section 5). The
 library's cells therefore use diode-connected transistors: D1 is a
 pfet_01v8_hvt and D2 an nfet_01v8, each with its gate on the output. The pd2nw
 inverter is kept as the reference cell aqs_pd2nw_inv_1 in its own
@@ -38,8 +39,8 @@ Pin      Direction  Layer   Use
 =======  =========  ======  =============================================
 A        input      met1    signal
 Y        output     met1    signal
-ACLKP    inout      met2    charging clock, vertical track x = 9.89 um
-ACLKN    inout      met2    discharging clock, vertical track x = 14.95 um
+ACLKP    inout      met2    charging clock, vertical track x = 8.97 um
+ACLKN    inout      met2    discharging clock, vertical track x = 13.57 um
 VPWR     inout      met1    power rail
 VGND     inout      met1    ground rail
 VPB      inout      nwell   pfet body, tied by the row's tap cells
@@ -57,17 +58,19 @@ cells in rows of either orientation. The clock pins span y = 0.35 um to
 The devices were sized on the schematic with the fingers that the layout
 draws, and the schematic names them (m), because the kit's models of fingers
 0.575 um to 0.935 um wide gave less transfer margin than single devices of
-the same total width. The sizes are listed in the following table.
+the same total width. The pull-up has three fingers, so that the stated swing
+that holds at both corners has its middle where the cell is balanced at tt
+(design review, K1). The sizes are listed in the following table.
 
 =====  =============  ========================  ========================
 Name   Device         Fingers x W / L (um)      Connection
 =====  =============  ========================  ========================
-XMP    pfet_01v8_hvt  5 x 0.875 / 0.16          pull-up, ACLKP to DP
+XMP    pfet_01v8_hvt  3 x 0.875 / 0.16          pull-up, ACLKP to DP
 XD1    pfet_01v8_hvt  9 x 0.935 / 0.15          D1, DP to Y, gate on Y
 XD2    nfet_01v8      11 x 0.635 / 0.15         D2, Y to DN, gate on Y
 XMN    nfet_01v8      2 x 0.575 / 0.4           pull-down, DN to ACLKN
-XCPN   nfet_01v8      1 x 0.65 / 4.3            ACLKP to VGND
-XCPP   pfet_01v8_hvt  1 x 0.93 / 4.4            ACLKP to VPWR
+XCPN   nfet_01v8      1 x 0.65 / 4.4            ACLKP to VGND
+XCPP   pfet_01v8_hvt  1 x 0.93 / 4.6            ACLKP to VPWR
 XCNN   nfet_01v8      1 x 0.65 / 5.3            ACLKN to VGND
 XCNP   pfet_01v8_hvt  1 x 0.93 / 5.6            ACLKN to VPWR
 =====  =============  ========================  ========================
@@ -79,9 +82,9 @@ The capacitors hold C_P / C_N within 0.733 to 1.00 in both input states.
 2.3 Area
 --------
 
-The cell is 45 sites wide (20.70 um by 2.72 um, 56.30 um2), 15.0 times the
+The cell is 42 sites wide (19.32 um by 2.72 um, 52.55 um2), 14.0 times the
 3.75 um2 of sky130_fd_sc_hd__inv_1. The compensation capacitors take more
-than half of each row. Figure aqs_inv_1.area_um2 of run C.
+than half of each row. Figure aqs_inv_1.area_um2 of run K.
 
 3. Measured Figures of aqs_inv_1
 ================================
@@ -90,58 +93,72 @@ than half of each row. Figure aqs_inv_1.area_um2 of run C.
 -----------------------------
 
 The transfer bench sweeps the DC transfer curve f of one cell, settles a chain
-of six and proposes the widest swing L, H with f(L) >= H + 50 mV and
-f(H) <= L - 50 mV. Its figures are given in the following table (run C).
+of six and proposes, for its corner alone, the widest swing L, H with
+f(L) >= H + 50 mV and f(H) <= L - 50 mV. The stated swing must hold at both
+corners at once, as shares of VDD. Of the pairs that do, the library states
+the one with the largest margin, 0.368 and 0.528 of VDD, which leaves room for
+the cells with deeper networks (design review, R8). The figures are given in
+the following table (run K).
 
-=======================================  ================  ================
-Figure                                   tt_025C_1v80      ss_025C_1v60
-=======================================  ================  ================
-f(0), f(VDD) (V)                         1.685, 0.043      1.442, 0.022
-largest gain                             2.42              3.75
-chain of six, low / high (share of VDD)  0.054 / 0.894     0.052 / 0.864
-proposed L / H (share of VDD)            0.302 / 0.639     0.352 / 0.555
-margin (mV)                              50.2              50.1
-static ACLKP current at L / at H (nA)    141.5 / 127.1     99.2 / 80.6
-=======================================  ================  ================
+==========================================  ================  ================
+Figure                                      tt_025C_1v80      ss_025C_1v60
+==========================================  ================  ================
+f(0), f(VDD) (V)                            1.685, 0.035      1.442, 0.017
+largest gain                                2.80              5.54
+chain of six, low / high (share of VDD)     0.037 / 0.907     0.034 / 0.877
+proposed L / H for this corner alone        0.272 / 0.672     0.316 / 0.594
+its margin (mV)                             50.2              50.0
+stated L / H (share of VDD)                 0.368 / 0.528     0.368 / 0.528
+f(L), f(H) (share of VDD)                   0.587, 0.334      0.566, 0.325
+stated margin (mV)                          61.5              61.5
+static ACLKP current at L / at H (nA)       1551 / 1590       174 / 98.5
+==========================================  ================  ================
+
+Both input levels lie between the thresholds of the two pull devices, so a
+cell draws a static current from ACLKP to ACLKN in DC mode. This is the
+leakage of the Liberty.
 
 3.2 Chain stepped between L and H
 ---------------------------------
 
-The same bench drives two chains of six with a step between its proposed L
-and H and reads stage 1 and stage 6 after 10 ns and 50 ns (design review,
-R9). The levels, as shares of VDD, are given in the following table (run C).
+The same bench drives two chains of six with a step between the stated L and
+H and reads stage 1 and stage 6 at 90 ns, where the logic check judges an
+output (0.9 of the 100 ns logic step), and at 100 ns (design review, R9). The
+levels, as shares of VDD, are given in the following table (run K).
 
-=====================  =========  =========  =========  =========
-Output                 tt, 10 ns  tt, 50 ns  ss, 10 ns  ss, 50 ns
-=====================  =========  =========  =========  =========
-stage 1, heading low   0.287      0.274      0.346      0.322
-stage 1, heading high  0.649      0.667      0.551      0.585
-stage 6, heading high  0.646      0.701      0.231      0.606
-stage 6, heading low   0.292      0.251      0.696      0.311
-=====================  =========  =========  =========  =========
+=====================  =========  ==========  =========  ==========
+Output                 tt, 90 ns  tt, 100 ns  ss, 90 ns  ss, 100 ns
+=====================  =========  ==========  =========  ==========
+stage 1, heading low   0.334      0.334       0.326      0.325
+stage 1, heading high  0.587      0.587       0.566      0.566
+stage 6, heading high  0.719      0.721       0.630      0.633
+stage 6, heading low   0.233      0.231       0.288      0.285
+=====================  =========  ==========  =========  ==========
 
-The proposed levels are L = 0.302 and H = 0.639 of VDD at tt, and L = 0.352
-and H = 0.555 at ss.
-At ss, stage 1 reaches 0.551 of VDD after 10 ns, short of H = 0.555, and
-stage 6 has not switched yet; after 50 ns every output is beyond its level.
+Every output lies beyond its level by at least 61.5 mV (figure step_slack_mv).
+Stage 1 has reached its DC level, so the slack equals the DC margin.
 
 3.3 Balance and delay
 ---------------------
 
-The balance bench drives the cell from another aqs_inv_1 and loads it with the
-inputs of four. Each edge starts from the DC operating point, and the delay is
-taken at the middle of the swing that the transfer curve of the same netlist
-proposes. The figures are given in the following table (run C).
+The balance bench drives the cell from another aqs_inv_1, whose input steps
+between the rails from rest, and loads it with the inputs of four. Each edge
+starts from the DC operating point, and the delay is taken at the middle of
+the stated swing, 0.448 of VDD. The figures are given in the following table
+(run K), with sky130_fd_sc_hd__inv_1 beside them: driven by another
+sky130_fd_sc_hd__inv_1, loaded with the same capacitance as four aqs_inv_1
+inputs (37.3 fF at tt, 32.9 fF at ss), delays at 50% of VDD (run L).
 
 ==============================  ================  ================
 Figure                          tt_025C_1v80      ss_025C_1v60
 ==============================  ================  ================
-threshold (V)                   0.847             0.726
-rise delay (ps)                 1237.7            6905.7
-fall delay (ps)                 1258.4            5089.7
-mismatch                        1.66%             30.3%
-ACLKP charge per rise (fC)      72.2              52.9
-share of it reaching the load   0.610             0.588
+threshold (V)                   0.806             0.717
+rise delay (ps)                 1228.7            7340.6
+fall delay (ps)                 1263.5            4749.5
+mismatch                        2.79%             42.9%
+ACLKP charge per rise (fC)      58.5              43.2
+share of it reaching the load   0.569             0.541
+inv_1 rise / fall delay (ps)    296 / 139         423 / 177
 ==============================  ================  ================
 
 The balance row binds at tt only (at most 10%) and the delay rows at both
@@ -155,24 +172,131 @@ The clock-load bench ramps ACLKP from VDD to 0 while ACLKN ramps from 0 to VDD
 over 100 ns and takes each clock's capacitance as the charge it moves over
 VDD, with no capacitor added by the bench. The half generator's free extremes
 follow as 2 VDD C_P / (C_P + C_N) for ACLKN and VDD (C_P - C_N) / (C_P + C_N)
-for ACLKP. The figures are given in the following table (run C).
+for ACLKP. The figures are given in the following table (run K).
 
 =========================  ================  ================
 Figure                     tt_025C_1v80      ss_025C_1v60
 =========================  ================  ================
-output high: C_P / C_N     50.26 / 51.48 fF  47.10 / 48.40 fF
-output high: ratio         0.976             0.973
-output low: C_P / C_N      43.46 / 57.54 fF  41.08 / 54.32 fF
-output low: ratio          0.755             0.756
-highest ACLKN peak         1.778 V           1.578 V
-lowest ACLKP trough        -0.251 V          -0.222 V
+output high: C_P / C_N     48.63 / 51.45 fF  45.55 / 48.36 fF
+output high: ratio         0.945             0.942
+output low: C_P / C_N      43.58 / 57.47 fF  41.06 / 54.26 fF
+output low: ratio          0.758             0.757
+highest ACLKN peak         1.749 V           1.552 V
+lowest ACLKP trough        -0.247 V          -0.222 V
 =========================  ================  ================
 
 These extremes hold for linear capacitors. With MOS capacitors and an ideal
 inductor between the clocks they can reach further (design review, C1); the
 adiabatic bench will measure them.
 
-4. Diode Comparison
+4. DC-Mode Liberty
+==================
+
+4.1 Conventions
+---------------
+
+The Liberty files lib/aqs_tt_025C_1v80.lib and lib/aqs_ss_025C_1v60.lib hold
+aqs_inv_1 with ACLKP at VDD and ACLKN at 0 V. char/characterise.py runs one
+ngspice process per cell and corner on the netlist that signoff extract writes,
+with the kit's combined models and gmin at 1e-17 S, and loops over the points
+of the tables. Each arc starts from the operating point with its input at L or
+H, and the input edge is the rising output of aqs_inv_1 at the balance
+reference point at tt, from L to H, given to signoff as [models] waveform (a
+falling input is the same edge turned over). The thresholds are listed in the
+following table.
+
+===============================  =========  =====================================
+Threshold                        Value (%)  Taken on
+===============================  =========  =====================================
+input_threshold_pct              50         the input's stated swing, L to H
+output_threshold_pct             44.8       VDD, the middle of the stated swing
+slew_lower_threshold_pct         40.0       the input's stated swing, or the
+                                            output's own swing
+slew_upper_threshold_pct         49.6       as the lower one
+===============================  =========  =====================================
+
+signoff's arcs check reads input thresholds on the stated swing and output
+thresholds on VDD or on the output's own swing, from its operating point to
+its level at the end of the run. Both delay thresholds therefore lie at
+0.448 VDD. The output slews are taken on the output's own swing, which is
+the definition closest to that of the input. A timing tool passes an output
+slew on as the next input's slew, and the two definitions differ: the
+output's own swing (0.25 of VDD at tt) is wider than the stated swing (0.16
+of VDD).
+
+Each table has three input slews and four loads (design review, R4). The
+loads are one to eight aqs_inv_1 inputs. The slews run from the edge of an
+aqs_inv_1 with one load, on the stated swing, to the output slew of one with
+eight loads, on its own swing. The index is listed in the following table.
+
+===================  ===========================  ===========================
+Index                tt_025C_1v80                 ss_025C_1v60
+===================  ===========================  ===========================
+input slew (ns)      0.025, 0.1, 0.4              0.12, 0.45, 1.6
+load (fF)            9.3, 18.7, 37.3, 74.6        8.2, 16.4, 32.8, 65.6
+===================  ===========================  ===========================
+
+4.2 Figures
+-----------
+
+The figures of the Liberty are given in the following table (run K). The
+delays are at the first input slew and four loads. The energy is the one that
+every supply delivers over one rising and one falling output, less the
+standing current, before the load's C VDD^2 is taken out. The Liberty's
+internal power is that energy less C VDD^2 / 2 for each edge, which ACLKP
+carries. sky130_fd_sc_hd__inv_1 at the same loads is beside it (run L).
+
+=====================================  ================  ================
+Figure                                 tt_025C_1v80      ss_025C_1v60
+=====================================  ================  ================
+input capacitance, A (fF)              9.32              8.21
+rise / fall delay (ps)                 682 / 779         3945 / 2140
+rise / fall slew, own swing (ps)       173 / 184         833 / 719
+energy per rise and fall (fJ)          47.1              33.7
+inv_1: energy per rise and fall (fJ)   125.0             87.4
+leakage, A low / A high (nW)           2793 / 2862       278 / 158
+inv_1: leakage, A low / A high (nW)    0.0002 / 0.0027   0.0001 / 0.0004
+characterisation run time (s)          24.5              26.2
+=====================================  ================  ================
+
+ACLKP charges the load only from f(H) to f(L), so a cycle costs C VDD (f(L) -
+f(H)) rather than C VDD^2. In DC mode the static current between the stated
+levels outweighs it: 2.8 uW at tt is 280 fJ over one 100 ns logic step. ACLKN
+sits at 0 V and delivers no energy, so its entries are zero. The Verilog model
+cells/aqs_inv_1.v takes (A => Y) = (3.948, 2.142) ns, the slower corner's
+delays at the same point, so that a gate-level simulation is no faster than
+the cell.
+
+4.3 Checks of the figures
+-------------------------
+
+tests/char/test_figures.py holds each kind of figure against a second
+simulation or a hand calculation, each far tighter than a factor of 2. The
+comparisons are listed in the following table (run K).
+
+=====================================  ==========================================  =========
+Figure                                 Compared with                               Bound
+=====================================  ==========================================  =========
+rise and fall delay                    the balance bench with its driver held so   10%
+                                       that the input starts at L or H
+balance mismatch                       the same bench                              10 points
+leakage, each state                    VDD times the DC curve's static current     1%
+output levels                          the DC curve, and stage 1 of the chain at   1%
+                                       90 ns
+energy growth with load                VDD (f(L) - f(H)) per farad on a rise, and  10%
+                                       none on a fall
+internal power                         drawn energy less C VDD^2 / 2               1%
+=====================================  ==========================================  =========
+
+The balance bench started from rest, whose driver steps between the rails,
+gives delays about 45% longer than the tables at both corners: the input of
+the cell under test has rested near a rail, well beyond L or H, and its
+output starts further from the middle. The Liberty follows the arcs check,
+which starts at L and H (design review, R6). A chain of eight from rest was
+slower than OpenSTA with this Liberty by the figures of section 4.4. The
+case is kept as a strict expected failure and listed as plan:miss:rested_delay.
+
+5. Diode Comparison
 ===================
 
 The two signed-off cells differ only in their diodes and sizing: aqs_inv_1
@@ -180,22 +304,23 @@ uses diode-connected transistors, aqs_pd2nw_inv_1 two pd2nw junctions in
 n-well islands, each with its junction to the substrate added by its benches.
 The reference cell is also measured with the kit's PNP
 sky130_fd_pr__pnp_05v5_W0p68L0p68 in place of each junction (emitter at the
-anode, base at the cathode, collector at VNB, scaled by the drawn area). The
-figures are given in the following table, all from run C.
+anode, base at the cathode, collector at VNB, scaled by the drawn area). Each
+cell's delays are taken at the middle of its own stated swing. The figures
+are given in the following table, all from run K.
 
 ===============================================  ==============  ===============  ===================
 Figure                                           aqs_inv_1       aqs_pd2nw_inv_1  aqs_pd2nw_inv_1, PNP
 ===============================================  ==============  ===============  ===================
-area (um2)                                       56.30           33.78            33.78
-transfer margin, tt / ss (mV)                    50.2 / 50.1     50.1 / 50.1      -0.37 / -0.74
-L / H at tt (share of VDD)                       0.302 / 0.639   0.409 / 0.568    no levels
-L / H at ss (share of VDD)                       0.352 / 0.555   0.393 / 0.573    no levels
-rise / fall at tt (ps)                           1238 / 1258     2012 / 2750      167019 / 3622
-rise / fall at ss (ps)                           6906 / 5090     15292 / 6449     1193880 / -9231
-ACLKP charge per rising output at tt (fC)        72.2            48.1             14985
-share of that charge reaching the load at tt     0.610           0.630            0.0015
-static ACLKP current at L / at H, tt (nA)        141.5 / 127.1   1436 / 503       15288 / 15185
-static ACLKP current at L / at H, ss (nA)        99.2 / 80.6     128.7 / 28.3     1567 / 1523
+area (um2)                                       52.55           33.78            33.78
+stated L / H (share of VDD)                      0.368 / 0.528   0.424 / 0.545    no levels
+stated margin, tt / ss (mV)                      61.5 / 61.5     47.0 / 47.3      no levels
+best margin of one corner, tt / ss (mV)          50.2 / 50.0     50.1 / 50.1      -0.37 / -0.74
+rise / fall at tt (ps)                           1229 / 1264     1966 / 2860      154559 / 3720
+rise / fall at ss (ps)                           7341 / 4750     15389 / 6356     1237230 / -11663
+ACLKP charge per rising output at tt (fC)        58.5            48.1             14985
+share of that charge reaching the load at tt     0.569           0.630            0.0015
+static ACLKP current at L / at H, tt (nA)        1551 / 1590     1945 / 900       15288 / 15185
+static ACLKP current at L / at H, ss (nA)        174 / 98.5      329 / 57.4       1567 / 1523
 ===============================================  ==============  ===============  ===================
 
 With the PNP the transfer bench finds no pair of levels, so its static
@@ -203,9 +328,9 @@ currents are taken at the best pair it reports (0.405 of VDD at tt, 0.41 at
 ss). The negative fall delay at ss is real: the driving cell rises so slowly
 that the cell under test passes the middle of the swing before its input
 does (design review, D5). Even without the PNP the reference cell rises in
-15.3 ns at ss, past the 10 ns of the library's delay rows.
+15.4 ns at ss, past the 10 ns of the library's delay rows.
 
-5. Reference Cell aqs_pd2nw_inv_1
+6. Reference Cell aqs_pd2nw_inv_1
 =================================
 
 The reference cell keeps the layout of the first pd2nw inverter: 27 sites, two
@@ -220,14 +345,16 @@ the islands in the GDS (each 2.80 um by 1.155 um: 3.234 um2 and 7.91 um of
 perimeter, on nets Y and DN) and adds a
 sky130_fd_pr__model__parasitic__diode_ps2nw junction to VNB for each, about
 4.8 fF at 0 V at tt. signoff refuses that netlist as the cell's extraction,
-so every bench of signoff/pd2nw.toml adds the junctions itself. Its rows fail
-as listed in signoff/pending: balance 31.0%, ACLKN peak 3.00 V and ACLKP
-trough -0.49 V at tt (no compensation capacitor), and every substrate row.
+so every bench of signoff/pd2nw.toml adds the junctions itself. Its stated
+levels, 0.424 and 0.545 of VDD, serve its logic check; it has no Liberty. Its
+rows fail as listed in signoff/pending: stated margin 47.0 mV, balance 37.0%,
+ACLKN peak 3.00 V and ACLKP trough -0.49 V at tt (no compensation capacitor),
+and every substrate row.
 Two reference cells stacked across VGND put their islands 0.21 um apart,
 which no single-height drawing avoids; its abutment items are listed as a
 design limit.
 
-6. Runs
+7. Runs
 =======
 
 The figures above come from the run in the following table.

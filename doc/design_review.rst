@@ -171,7 +171,7 @@ Each finding is listed below with how this project covers it.
      - ngspice's default gmin of 1e-12 S moved the pd2nw inverter's f(VDD) by
        a third.
      - medium
-     - gmin is set once in each configuration, at 1e-16 S (D3).
+     - gmin is set once in each configuration, at 1e-17 S for the library and 1e-16 S for the reference cell (D3).
      - tests/gmin/test_gmin.py runs every bench of both configurations at
        the configuration's gmin and one decade lower.
    * - P1'
@@ -333,16 +333,19 @@ failing case.
      - After extraction the stated swing of the pd2nw cell that holds at
        both corners at once reached 47.1 mV, not 50 mV.
      - medium
-     - Taken up for aqs_inv_1 with the DC-mode characterisation issue,
-       which states the swing.
-     - plan:stated_swing.
+     - The reference cell is not resized. Its stated levels (0.424 and
+       0.545 of VDD) reach 47.0 mV at tt and 47.3 mV at ss, and the row is
+       listed.
+     - stated_margin_aqs_pd2nw_inv_1 in signoff/pd2nw.toml.
    * - D3
      - At gmin 1e-15 S the chain low level of aqs_inv_1 moved by 5% and
        f(VDD) by 2% when gmin fell one more decade (transfer bench at tt on
        the first extracted layout of aqs_inv_1, before its final sizing).
+       With three pull-up fingers it still moved by 1.1% from 1e-16 S to
+       1e-17 S.
      - medium
-     - gmin is 1e-16 S in both configurations, where one more decade moves
-       every bench figure by less than 1%.
+     - gmin is 1e-17 S for the library and 1e-16 S for the reference cell,
+       where one more decade moves every bench figure by less than 1%.
      - tests/gmin/test_gmin.py.
    * - D4
      - signoff refuses the reference cell's netlist with its island
@@ -359,11 +362,13 @@ failing case.
        swing before its input rises through it: a negative fall delay.
      - low
      - The bench prints the delay as measured, no mismatch, and
-       delays_positive = 0. signoff passes the locked row's lone maximum
-       with -9231 ps, although its help says such a figure fails, so the
-       own row substrate_delays_positive_aqs_pd2nw_inv_1 stands in; it fails
-       and is listed, and the locked row stands with a 'tool:' reason.
-     - substrate_aqs_pd2nw_inv_1 at ss, run C; tests/bench/test_balance.py
+       delays_positive = 0, and the own row
+       substrate_delays_positive_aqs_pd2nw_inv_1 fails and is listed. In
+       run C signoff passed the locked row's lone maximum with -9231 ps;
+       since the delays are taken at the middle of the stated swing the
+       figure is -11663 ps, which signoff fails by its sign, so the locked
+       row is listed with its value.
+     - substrate_aqs_pd2nw_inv_1 at ss; tests/bench/test_balance.py
        (a negative delay in either edge).
 
 5. Review of the Compensation Capacitors
@@ -442,3 +447,68 @@ the clocks (the ring). The findings are listed below.
      - low
      - The layout is checked whole by Magic's rules.
      - signoff drc of aqs_inv_1, run C.
+
+6. Findings of the DC-Mode Characterisation
+===========================================
+
+The findings below were made while stating the swing and characterising
+aqs_inv_1. Each is listed with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - K1
+     - With five pull-up fingers no pair of shares of VDD held 50 mV at both
+       corners at once: the best pair, 0.367 and 0.538 of VDD, reached
+       48.8 mV. Its middle lies 31 mV below the middle at which the cell was
+       balanced at tt, and the balance at the stated middle was 24.3%.
+     - high
+     - Three pull-up fingers, and ACLKP's capacitors lengthened to 4.4 um
+       (nfet) and 4.6 um (pfet) to keep C_P / C_N in its band. The pair
+       with the largest margin at both corners, 0.368 and 0.528 of VDD,
+       reaches 61.5 mV, and the balance at its middle is 2.8% at tt. Twelve
+       other sizings on the schematic (weaker pull-up, stronger pull-down,
+       larger D2, smaller D1, and pairs of these) traded margin against
+       balance. On the schematic the three-finger pull-up gave 61.5 mV at
+       3.1% and, with two more D2 fingers, 64.7 mV at 6.4%; the smaller
+       change was taken.
+     - transfer, balance and clockload of aqs_inv_1 in run K; the rows
+       stated_margin_aqs_inv_1 and step_levels_aqs_inv_1.
+   * - K2
+     - The Liberty arcs start at the operating point with the input at L or
+       H, as signoff's arcs check does (R6). A cell whose input has rested
+       at the level of a driver held at a rail starts further from the
+       middle. The balance bench from rest gave delays about 45% longer
+       than the tables, and OpenSTA with this Liberty was 34% to 39% short
+       of ngspice on a chain of eight from rest and 3.5% to 10.5% short
+       100 ns after a switch (run M).
+     - high
+     - None within the arcs check, which would fail tables taken from rest.
+       The Liberty states its starting point, the datasheet gives the
+       figures, and the case is listed as plan:miss:rested_delay.
+     - tests/char/test_figures.py, two strict expected failures; the same
+       bench started at the stated levels agrees with the tables within
+       10%.
+   * - K3
+     - signoff reads the slew thresholds on an input's stated swing and on
+       an output's own swing or on VDD. No pair of thresholds means the
+       same voltages at an output and at the input it drives. Along a chain
+       of eight at tt OpenSTA carried slews of 89 ps to 157 ps where
+       ngspice measured 38 ps to 58 ps on the stated swing (run M).
+     - medium
+     - The output slews are taken on the output's own swing, the accepted
+       definition closest to the input's. Listed as
+       plan:miss:slew_definition.
+     - run M.
+   * - K4
+     - From 1e-16 S to 1e-17 S the chain low level of the resized
+       aqs_inv_1 moved by 1.1%.
+     - medium
+     - gmin is 1e-17 S in signoff/aqs.toml (D3).
+     - tests/gmin/test_gmin.py.

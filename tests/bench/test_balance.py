@@ -9,6 +9,7 @@ import pytest
 
 import balance
 import benchlib
+import configuration
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -245,3 +246,50 @@ def test_figures_agree_with_ngspice_measures(tmp_path, tt_corner, cell_netlist, 
     assert figures["fall_ps"] == pytest.approx(second["fall_s"] * 1e12, rel=0.01)
     assert figures["aclkp_charge_fc"] == pytest.approx(-second["qp"] * 1e15, rel=0.01)
     assert figures["output_share"] == pytest.approx(second["qy"] / -second["qp"], rel=0.01)
+
+
+#------------------------------------------------------------------------------
+# Stated levels
+#------------------------------------------------------------------------------
+
+CURVE_IN  = [0.0, 0.5, 1.0, 1.5]
+CURVE_OUT = [1.5, 1.2, 0.4, 0.1]
+
+
+@pytest.mark.parametrize("level, expected", [(1.2, 0.5), (0.8, 0.75), (0.4, 1.0), (1.35, 0.25)])
+def test_inverse_of_the_curve_by_hand(level, expected):
+    assert balance.inverse(CURVE_IN, CURVE_OUT, level) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("level", [1.51, 0.09])
+def test_level_past_the_curve_fails(level):
+    with pytest.raises(benchlib.BenchError, match="never reaches"):
+        balance.inverse(CURVE_IN, CURVE_OUT, level)
+
+
+def test_stated_drive_holds_the_input_under_test_at_h_then_l():
+    stated = configuration.Levels(0.4, 1.2)
+    assert balance.stated_drive(CURVE_IN, CURVE_OUT, stated) == pytest.approx((0.5, 1.0))
+
+
+def test_slew_between_marks_of_the_stated_swing():
+    times = [0.0, 1.0, 2.0]
+    rising = [0.0, 1.0, 2.0]
+    # marks 0.2 and 0.8 of 0.5 V to 1.5 V: 0.7 V and 1.3 V, 0.6 s apart
+    assert balance.edge_slew(times, rising, 0.5, 1.5, (0.2, 0.8), "rise", "edge") == pytest.approx(0.6)
+    falling = [2.0, 1.0, 0.0]
+    assert balance.edge_slew(times, falling, 0.5, 1.5, (0.2, 0.8), "fall", "edge") == pytest.approx(0.6)
+
+
+def test_from_stated_needs_the_stated_levels(tmp_path, tt_corner, cell_netlist):
+    result = subprocess.run(["python3", "bench/balance.py", "aqs_pd2nw_inv_1", "--from-stated"], cwd=ROOT,
+                            env={**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)}, capture_output=True, text=True)
+    assert result.returncode == 1 and "--from-stated needs --stated" in result.stderr
+
+
+def test_deck_drives_between_the_given_levels(tt_corner, cell_netlist):
+    environment = benchlib.environment({**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)})
+    ports = benchlib.subckt_ports(cell_netlist.read_text(), "aqs_pd2nw_inv_1")
+    deck = balance.build_deck("aqs_pd2nw_inv_1", ports, environment, [cell_netlist], drive=(0.71, 0.93))
+    assert "VSRC_rise src_rise 0 pwl(0 0.71 2e-10 0.71 3e-10 0.93)" in deck
+    assert "VSRC_fall src_fall 0 pwl(0 0.93 2e-10 0.93 3e-10 0.71)" in deck

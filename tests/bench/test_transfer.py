@@ -231,3 +231,39 @@ def test_static_current_and_chain_agree_with_a_second_simulation(tmp_path, tt_co
     assert figures["aclkp_static_at_high_na"] == pytest.approx(second["at_high"], rel=0.01)
     assert figures["stage1_low_10ns_share"] == pytest.approx(second["first"] / 1.8, rel=0.01)
     assert figures["stage6_high_10ns_share"] == pytest.approx(second["last"] / 1.8, rel=0.01)
+
+
+#------------------------------------------------------------------------------
+# Stated levels
+#------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("levels, expected", [
+    ({"up_stage1_judged": 0.55, "down_stage1_judged": 1.05}, 0.05),
+    ({"up_stage1_judged": 0.62, "down_stage1_judged": 0.98}, -0.02),
+    ({"up_stage6_judged": 0.99, "down_stage6_judged": 0.58}, -0.01),
+])
+def test_step_slack_is_the_least_in_either_order(levels, expected):
+    # stated L = 0.6 V and H = 1.0 V; stage 1 of the up chain heads low
+    assert transfer.step_slack(levels, 0.6, 1.0) == pytest.approx(expected)
+    reversed_levels = dict(reversed(list(levels.items())))
+    assert transfer.step_slack(reversed_levels, 0.6, 1.0) == pytest.approx(expected)
+
+
+def test_output_on_its_level_has_no_slack():
+    assert transfer.step_slack({"up_stage1_judged": 0.6, "down_stage1_judged": 1.0}, 0.6, 1.0) == 0
+
+
+def test_step_slack_needs_a_level():
+    with pytest.raises(ValueError, match="no chain level"):
+        transfer.step_slack({}, 0.6, 1.0)
+
+
+def test_chain_deck_reads_where_the_logic_check_judges(tt_corner, cell_netlist):
+    environment = benchlib.environment({**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)})
+    reads = {"judged": 90e-9, "step": 100e-9}
+    deck, names, stop = transfer.chain_deck("aqs_pd2nw_inv_1", benchlib.subckt_ports(cell_netlist.read_text(), "aqs_pd2nw_inv_1"),
+                                            environment, cell_netlist, 0.7, 1.0, reads)
+    assert stop == pytest.approx(101e-9)
+    assert "find v(up1) at=9.1e-08" in deck and "find v(down6) at=1.01e-07" in deck
+    assert sorted(names) == sorted(f"{tag}_stage{stage}_{label}" for tag in ("up", "down")
+                                   for stage in (1, 6) for label in reads)
