@@ -103,9 +103,9 @@ the following table (run K).
 ==========================================  ================  ================
 Figure                                      tt_025C_1v80      ss_025C_1v60
 ==========================================  ================  ================
-f(0), f(VDD) (V)                            1.685, 0.035      1.442, 0.017
+f(0), f(VDD) (V)                            1.685, 0.035      1.443, 0.016
 largest gain                                2.80              5.54
-chain of six, low / high (share of VDD)     0.037 / 0.907     0.034 / 0.877
+chain of six, low / high (share of VDD)     0.036 / 0.908     0.032 / 0.878
 proposed L / H for this corner alone        0.272 / 0.672     0.316 / 0.594
 its margin (mV)                             50.2              50.0
 stated L / H (share of VDD)                 0.368 / 0.528     0.368 / 0.528
@@ -153,8 +153,8 @@ inputs (37.3 fF at tt, 32.9 fF at ss), delays at 50% of VDD (run L).
 Figure                          tt_025C_1v80      ss_025C_1v60
 ==============================  ================  ================
 threshold (V)                   0.806             0.717
-rise delay (ps)                 1228.7            7340.6
-fall delay (ps)                 1263.5            4749.5
+rise delay (ps)                 1229.2            7349.6
+fall delay (ps)                 1263.9            4755.9
 mismatch                        2.79%             42.9%
 ACLKP charge per rise (fC)      58.5              43.2
 share of it reaching the load   0.569             0.541
@@ -232,7 +232,7 @@ eight loads, on its own swing. The index is listed in the following table.
 ===================  ===========================  ===========================
 Index                tt_025C_1v80                 ss_025C_1v60
 ===================  ===========================  ===========================
-input slew (ns)      0.025, 0.1, 0.4              0.12, 0.45, 1.6
+input slew (ns)      0.02, 0.1, 0.4               0.1, 0.4, 1.6
 load (fF)            9.3, 18.7, 37.3, 74.6        8.2, 16.4, 32.8, 65.6
 ===================  ===========================  ===========================
 
@@ -250,20 +250,20 @@ carries. sky130_fd_sc_hd__inv_1 at the same loads is beside it (run L).
 Figure                                 tt_025C_1v80      ss_025C_1v60
 =====================================  ================  ================
 input capacitance, A (fF)              9.32              8.21
-rise / fall delay (ps)                 682 / 779         3945 / 2140
+rise / fall delay (ps)                 670 / 765         3865 / 2072
 rise / fall slew, own swing (ps)       173 / 184         833 / 719
-energy per rise and fall (fJ)          47.1              33.7
+energy per rise and fall (fJ)          47.0              33.7
 inv_1: energy per rise and fall (fJ)   125.0             87.4
 leakage, A low / A high (nW)           2793 / 2862       278 / 158
 inv_1: leakage, A low / A high (nW)    0.0002 / 0.0027   0.0001 / 0.0004
-characterisation run time (s)          24.5              26.2
+characterisation run time (s)          30.0              28.4
 =====================================  ================  ================
 
 ACLKP charges the load only from f(H) to f(L), so a cycle costs C VDD (f(L) -
 f(H)) rather than C VDD^2. In DC mode the static current between the stated
 levels outweighs it: 2.8 uW at tt is 280 fJ over one 100 ns logic step. ACLKN
 sits at 0 V and delivers no energy, so its entries are zero. The Verilog model
-cells/aqs_inv_1.v takes (A => Y) = (3.948, 2.142) ns, the slower corner's
+cells/aqs_inv_1.v takes (A => Y) = (3.869, 2.073) ns, the slower corner's
 delays at the same point, so that a gate-level simulation is no faster than
 the cell.
 
@@ -296,6 +296,31 @@ which starts at L and H (design review, R6). A chain of eight from rest was
 slower than OpenSTA with this Liberty by the figures of section 4.4. The
 case is kept as a strict expected failure and listed as plan:miss:rested_delay.
 
+4.4 Chains in a timing tool
+---------------------------
+
+OpenSTA read the Liberty and timed a chain of eight aqs_inv_1, each loaded by
+the next, with the first input slew that ngspice gave. ngspice ran the same
+chain from rest and with the measured edge 100 ns after a first one, when
+every node has left its level at rest but not yet reached it again. The
+totals are given in the following table (run M).
+
+=======================  ==========  ============  ======  ===============  ======
+Corner, chain input      OpenSTA     from rest     error   after one step   error
+=======================  ==========  ============  ======  ===============  ======
+tt, rising (ns)          4.447       6.721         -34%    4.963            -10%
+tt, falling (ns)         4.442       6.734         -34%    4.964            -11%
+ss, rising (ns)          21.55       34.64         -38%    22.58            -5%
+ss, falling (ns)         20.75       34.49         -40%    22.41            -7%
+=======================  ==========  ============  ======  ===============  ======
+
+At rest the nodes sit near the rails (0.02 to 0.04 and 0.90 to 0.94 of VDD at
+tt); one step after a switch they sit at 0.23 and 0.72 of VDD, still beyond
+the stated levels. A timing tool with these tables is therefore optimistic,
+by about a tenth for logic that switches every step and by more than a third
+for a path that has rested. The first stage is the furthest off, because the
+tables start at the stated levels.
+
 5. Diode Comparison
 ===================
 
@@ -316,7 +341,7 @@ stated L / H (share of VDD)                      0.368 / 0.528   0.424 / 0.545  
 stated margin, tt / ss (mV)                      61.5 / 61.5     47.0 / 47.3      no levels
 best margin of one corner, tt / ss (mV)          50.2 / 50.0     50.1 / 50.1      -0.37 / -0.74
 rise / fall at tt (ps)                           1229 / 1264     1966 / 2860      154559 / 3720
-rise / fall at ss (ps)                           7341 / 4750     15389 / 6356     1237230 / -11663
+rise / fall at ss (ps)                           7350 / 4756     15389 / 6356     1237230 / -11663
 ACLKP charge per rising output at tt (fC)        58.5            48.1             14985
 share of that charge reaching the load at tt     0.569           0.630            0.0015
 static ACLKP current at L / at H, tt (nA)        1551 / 1590     1945 / 900       15288 / 15185
@@ -357,14 +382,25 @@ design limit.
 7. Runs
 =======
 
-The figures above come from the run in the following table.
+The figures above come from the runs in the following table.
 
 =====  ==========================================================================
 Run    What was run
 =====  ==========================================================================
-C      .ci/run on a clean clone of commit 269dd89 with an empty HOME: make test,
-       then signoff run signoff/aqs.toml (SIGNOFF OPEN) and signoff run
-       signoff/pd2nw.toml (SIGNOFF OPEN); figures from
-       build/signoff/{aqs,pd2nw}/spec/*/*/command.log and report.json. The
-       same run on commit 3f27be0 gave the same figures.
+C      .ci/run on a clean clone of commit 269dd89 with an empty HOME, before the
+       stated swing and the resizing of aqs_inv_1 (design review, rows of
+       sections 1 to 5).
+K      .ci/run on a clean clone of commit 1a12bea with an empty HOME, on two
+       cores (taskset -c 0,1): make test, then signoff run signoff/aqs.toml
+       (SIGNOFF OPEN) and signoff run signoff/pd2nw.toml (SIGNOFF OPEN), 629 s;
+       figures from build/signoff/{aqs,pd2nw}/spec/*/*/command.log, report.json
+       and build/char/*.json.
+L      bench/kit_inv.py signoff/aqs.toml aqs_inv_1 at tt_025C_1v80 and
+       ss_025C_1v60 on commit 1a12bea, with the header of each corner
+       (tests/bench/test_kit_inv.py runs the same).
+M      An ngspice chain of eight aqs_inv_1, driven by a ninth from an ideal
+       100 ps ramp and loaded by a tenth, from rest and with the measured edge
+       100 ns after a first one, against OpenSTA on lib/*.lib of commit 1a12bea
+       with the first stage's input slew from ngspice. The decks and scripts
+       are in the run folder and not committed.
 =====  ==========================================================================

@@ -485,8 +485,8 @@ aqs_inv_1. Each is listed with its failing case.
        H, as signoff's arcs check does (R6). A cell whose input has rested
        at the level of a driver held at a rail starts further from the
        middle. The balance bench from rest gave delays about 45% longer
-       than the tables, and OpenSTA with this Liberty was 34% to 39% short
-       of ngspice on a chain of eight from rest and 3.5% to 10.5% short
+       than the tables, and OpenSTA with this Liberty was 34% to 40% short
+       of ngspice on a chain of eight from rest and 4.6% to 10.5% short
        100 ns after a switch (run M).
      - high
      - None within the arcs check, which would fail tables taken from rest.
@@ -499,8 +499,8 @@ aqs_inv_1. Each is listed with its failing case.
      - signoff reads the slew thresholds on an input's stated swing and on
        an output's own swing or on VDD. No pair of thresholds means the
        same voltages at an output and at the input it drives. Along a chain
-       of eight at tt OpenSTA carried slews of 89 ps to 157 ps where
-       ngspice measured 38 ps to 58 ps on the stated swing (run M).
+       of eight from rest at tt OpenSTA carried slews of 91 ps to 157 ps
+       where ngspice measured 38 ps to 51 ps on the stated swing (run M).
      - medium
      - The output slews are taken on the output's own swing, the accepted
        definition closest to the input's. Listed as

@@ -62,10 +62,11 @@ netlists that signoff extracts. Input thresholds are shares of the stated
 swing and output thresholds shares of VDD, so every delay is taken at the
 middle of the stated swing (0.448 VDD). Output slews are taken on the output's
 own swing. Each arc starts from the operating point with its input at L or H.
-A cell whose input has rested for microseconds at the deeper level of a held
-driver is slower than its tables (doc/datasheet.rst, section 3). The Verilog
-model cells/aqs_inv_1.v takes its delays from the slower corner's tables.
-The reference cell has stated levels of its own in signoff/pd2nw.toml and no
+A cell whose input has rested at the deeper level of a held driver is slower
+than its tables, by more than a third along a chain from rest
+(doc/datasheet.rst, sections 4.3 and 4.4). The Verilog model
+cells/aqs_inv_1.v takes its delays from the slower corner's tables. The
+reference cell has stated levels of its own in signoff/pd2nw.toml and no
 Liberty.
 
 ## Set-up
