@@ -177,14 +177,15 @@ def thresholds(low_share, high_share):
 # Kit header
 #------------------------------------------------------------------------------
 
-def _section(library, name):
+def kit_section(library, name):
+    """The cards of a section of the kit's model library, with its sections written out."""
     match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)
     if not match:
         raise ConfigurationError(f"{library} has no section {name}")
     for line in match.group(1).splitlines():
         words = [word.strip("\"'") for word in line.split()]
         if line.startswith(".lib "):
-            yield from _section(library.parent / words[1], words[2])
+            yield from kit_section(library.parent / words[1], words[2])
         elif line.startswith(".include "):
             yield f".include {library.parent / words[1]}"
         elif line.startswith("."):
@@ -193,7 +194,7 @@ def _section(library, name):
 
 def header(config, corner):
     """Models, options, temperature and vdd, as signoff puts them ahead of a deck."""
-    lines = list(_section(KIT / "sky130.lib.spice", corner.process))
+    lines = list(kit_section(KIT / "sky130.lib.spice", corner.process))
     lines += [f".option seed=1 {config.get('spice', {}).get('options', '')}".rstrip(),
               f".temp {corner.temp:g}",
               f".param vdd={corner.vdd:g}"]
@@ -202,3 +203,26 @@ def header(config, corner):
 
 SPICEINIT = "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
                        "set numdgt=10", "set ngbehavior=hsa"]) + "\n"
+
+
+#------------------------------------------------------------------------------
+# Run folders
+#------------------------------------------------------------------------------
+
+def prepare(folder, config, corner):
+    """A run folder with ngspice's start-up file and the corner's header; returns the header."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    path = folder / "header.spice"
+    path.write_text(header(config, corner))
+    return path
+
+
+def bench_variables(folder, header_path, netlist, corner):
+    """The environment that signoff gives a command bench, for a run of its own."""
+    return {**{key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")},
+            "SIGNOFF_DIR": str(Path(folder) / "run"), "SIGNOFF_HEADER": str(header_path),
+            "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": str(corner.vdd), "SIGNOFF_TEMP": str(corner.temp),
+            "SIGNOFF_CORNER": corner.name, "SIGNOFF_PROCESS": corner.process, "SIGNOFF_SEED": "1",
+            "SPICE_USERINIT_DIR": str(folder)}

@@ -284,12 +284,9 @@ def characterise(config, cell, corner, netlist, directory, index_file=INDEX_FILE
               "slew_upper": percent.slew_upper / 100}
 
     directory = Path(directory)
-    directory.mkdir(parents=True, exist_ok=True)
+    header = configuration.prepare(directory, config, corner)
     for stale in directory.glob("*.txt"):
         stale.unlink()
-    (directory / ".spiceinit").write_text(configuration.SPICEINIT)
-    header = directory / "header.spice"
-    header.write_text(configuration.header(config, corner))
 
     netlist = Path(netlist).resolve()
     ports = benchlib.subckt_ports(netlist.read_text(), cell)

@@ -36,10 +36,7 @@ def measure(config_path, netlist, directory):
     stated = configuration.levels(config, CELL, "A", corner.vdd)
 
     directory = Path(directory)
-    directory.mkdir(parents=True, exist_ok=True)
-    (directory / ".spiceinit").write_text(configuration.SPICEINIT)
-    header = directory / "header.spice"
-    header.write_text(configuration.header(config, corner))
+    header = configuration.prepare(directory, config, corner)
     environment = benchlib.Environment(directory=directory, header=header.resolve(), netlist=Path(netlist).resolve(),
                                        vdd=corner.vdd, temp=corner.temp, corner=corner.name, process=corner.process)
 

@@ -2,7 +2,6 @@
 # test_kit_inv.py      Kit inverter bench at the reference load
 #------------------------------------------------------------------------------
 
-import os
 import subprocess
 from pathlib import Path
 
@@ -39,15 +38,9 @@ def test_corner_without_liberty_fails(tmp_path):
 
 @pytest.mark.parametrize("corner", corners(), ids=lambda corner: corner.name)
 def test_kit_inverter_at_the_reference_load(tmp_path, corner):
-    config = configuration.read(CONFIG)
-    (tmp_path / ".spiceinit").write_text(configuration.SPICEINIT)
-    header = tmp_path / "header.spice"
-    header.write_text(configuration.header(config, corner))
-    environment = {**{key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")},
-                   "SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
-                   "SIGNOFF_NETLIST": str(header), "SIGNOFF_VDD": str(corner.vdd),
-                   "SIGNOFF_TEMP": str(corner.temp), "SIGNOFF_CORNER": corner.name,
-                   "SIGNOFF_PROCESS": corner.process, "SPICE_USERINIT_DIR": str(tmp_path)}
+    header = configuration.prepare(tmp_path, configuration.read(CONFIG), corner)
+    # The bench simulates kit cells only, so any file stands in for the netlist.
+    environment = configuration.bench_variables(tmp_path, header, header, corner)
     result = subprocess.run(["python3", "bench/kit_inv.py", str(CONFIG), "aqs_inv_1"], cwd=ROOT,
                             env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr

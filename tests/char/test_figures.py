@@ -3,7 +3,6 @@
 #------------------------------------------------------------------------------
 
 import json
-import os
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -33,16 +32,8 @@ def corners():
 
 
 def run_bench(script, corner, folder, *options):
-    config = configuration.read(CONFIG)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(configuration.SPICEINIT)
-    header = folder / "header.spice"
-    header.write_text(configuration.header(config, corner))
-    environment = {**{key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")},
-                   "SIGNOFF_DIR": str(folder / "run"), "SIGNOFF_HEADER": str(header),
-                   "SIGNOFF_NETLIST": str(NETLIST), "SIGNOFF_VDD": str(corner.vdd),
-                   "SIGNOFF_TEMP": str(corner.temp), "SIGNOFF_CORNER": corner.name,
-                   "SIGNOFF_PROCESS": corner.process, "SPICE_USERINIT_DIR": str(folder)}
+    header = configuration.prepare(folder, configuration.read(CONFIG), corner)
+    environment = configuration.bench_variables(folder, header, NETLIST, corner)
     result = subprocess.run(["python3", f"bench/{script}.py", CELL, "--stated", str(CONFIG), *options], cwd=ROOT,
                             env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if result.returncode != 0:

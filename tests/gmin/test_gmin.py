@@ -2,7 +2,6 @@
 # test_gmin.py         Bench figures with one more decade of gmin
 #------------------------------------------------------------------------------
 
-import os
 import re
 import shlex
 import subprocess
@@ -15,10 +14,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench"))
-sys.path.insert(0, str(ROOT / "tests" / "p2"))
 
 import benchlib                                     # noqa: E402
-from p2_spice import CORNERS, SPICEINIT, kit_header  # noqa: E402
+import configuration                                # noqa: E402
 
 CONFIGS   = [ROOT / "signoff" / "aqs.toml", ROOT / "signoff" / "pd2nw.toml"]
 CORNER    = "tt_025C_1v80"
@@ -70,16 +68,9 @@ def benches():
 #------------------------------------------------------------------------------
 
 def environment(folder, netlist, gmin):
-    process, vdd, temp = CORNERS[CORNER]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    header = folder / "header.spice"
-    header.write_text(kit_header(CORNER).replace(".option seed=1", f".option seed=1 gmin={gmin:g}"))
-    return {**{key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")},
-            "SIGNOFF_DIR": str(folder / "run"), "SIGNOFF_HEADER": str(header),
-            "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp),
-            "SIGNOFF_CORNER": CORNER, "SIGNOFF_PROCESS": process, "SIGNOFF_SEED": "1",
-            "SPICE_USERINIT_DIR": str(folder)}
+    corner = configuration.corner(configuration.read(CONFIGS[0]), CORNER)
+    header = configuration.prepare(folder, {"spice": {"options": f"gmin={gmin:g}"}}, corner)
+    return configuration.bench_variables(folder, header, netlist, corner)
 
 
 def run_bench(command, folder, netlist, gmin):

@@ -6,13 +6,18 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT  = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases" / "p2"
-KIT   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+sys.path.insert(0, str(ROOT / "bench"))
+
+import configuration                # noqa: E402
+
+KIT = configuration.KIT
 
 # The case decks name the kit where this machine keeps it.
 CASE_KIT = "/opt/pdk/sky130A/libs.tech/combined"
@@ -33,24 +38,9 @@ FIGURE  = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.MULTILINE)
 # Kit header
 #------------------------------------------------------------------------------
 
-def _section(library, name):
-    text = library.read_text()
-    match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
-    if not match:
-        raise AssertionError(f"{library} has no section {name}")
-    for line in match.group(1).splitlines():
-        words = [word.strip("\"'") for word in line.split()]
-        if line.startswith(".lib "):
-            yield from _section(library.parent / words[1], words[2])
-        elif line.startswith(".include "):
-            yield f".include {library.parent / words[1]}"
-        elif line.startswith("."):
-            yield line
-
-
 def kit_header(corner):
     process, vdd, temp = CORNERS[corner]
-    lines = list(_section(KIT / "sky130.lib.spice", process))
+    lines = list(configuration.kit_section(KIT / "sky130.lib.spice", process))
     lines += [".option seed=1", f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
 
