@@ -289,8 +289,8 @@ internal power                         drawn energy less C VDD^2 / 2            
 =====================================  ==========================================  =========
 
 The balance bench started from rest, whose driver steps between the rails,
-gives delays about 45% longer than the tables at both corners: the input of
-the cell under test has rested near a rail, well beyond L or H, and its
+gives delays 1.6 to 2.2 times those of the tables at both corners: the input
+of the cell under test has rested near a rail, well beyond L or H, and its
 output starts further from the middle. The Liberty follows the arcs check,
 which starts at L and H (design review, R6). A chain of eight from rest was
 slower than OpenSTA with this Liberty by the figures of section 4.4. The

@@ -484,8 +484,8 @@ aqs_inv_1. Each is listed with its failing case.
      - The Liberty arcs start at the operating point with the input at L or
        H, as signoff's arcs check does (R6). A cell whose input has rested
        at the level of a driver held at a rail starts further from the
-       middle. The balance bench from rest gave delays about 45% longer
-       than the tables, and OpenSTA with this Liberty was 34% to 40% short
+       middle. The balance bench from rest gave delays 1.6 to 2.2 times
+       those of the tables, and OpenSTA with this Liberty was 34% to 40% short
        of ngspice on a chain of eight from rest and 4.6% to 10.5% short
        100 ns after a switch (run M).
      - high

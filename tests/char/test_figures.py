@@ -109,7 +109,7 @@ def test_balance_bench_against_the_table(benches, corner):
 
 @pytest.mark.xfail(strict=True, reason="listed miss plan:miss:rested_delay: a cell whose input has rested at "
                                        "the DC level of a driver held at a rail starts further from the middle "
-                                       "and is about 45% slower than the Liberty arcs, which start at the stated levels")
+                                       "and takes 1.6 to 2.2 times as long as the Liberty arcs, which start at the stated levels")
 @pytest.mark.parametrize("corner", corners(), ids=lambda corner: corner.name)
 def test_rested_balance_bench_against_the_table(benches, corner):
     """The reference point of the balance rows, whose driver steps between the rails from rest."""
