@@ -394,7 +394,8 @@ K      .ci/run on a clean clone of commit 1a12bea with an empty HOME, on two
        cores (taskset -c 0,1): make test, then signoff run signoff/aqs.toml
        (SIGNOFF OPEN) and signoff run signoff/pd2nw.toml (SIGNOFF OPEN), 629 s;
        figures from build/signoff/{aqs,pd2nw}/spec/*/*/command.log, report.json
-       and build/char/*.json.
+       and build/char/*.json. The same run on commit db4d57c gave the same
+       spec values, balance figures and Liberty, in 579 s.
 L      bench/kit_inv.py signoff/aqs.toml aqs_inv_1 at tt_025C_1v80 and
        ss_025C_1v60 on commit 1a12bea, with the header of each corner
        (tests/bench/test_kit_inv.py runs the same).

@@ -38,8 +38,9 @@ CELL.area_um2 of the signoff run named in doc/datasheet.rst.
 A library cell has the kit's frame: met1 rails, the row n-well from
 y = 1.305 um to 2.91 um, no taps (the row's sky130_fd_sc_hd__tapvpwrvgnd_1 ties
 VPB and VNB), and ACLKP and ACLKN on vertical met2 tracks. Each cell carries its
-own compensation capacitors from ACLKP and ACLKN to VGND, so that the clock
-capacitance ratio C_P / C_N stays within 0.733 to 1.00 in every input state.
+own compensation capacitors from ACLKP and ACLKN to VGND and VPWR, so that the
+clock capacitance ratio C_P / C_N stays within 0.733 to 1.00 in every input
+state.
 The cells, benches and faults of the specification that are not built yet stand
 in signoff/pending.
 
