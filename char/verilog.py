@@ -66,9 +66,12 @@ def parse(text):
     stream = tokens(text)
     position = 0
 
+    def peek():
+        return stream[position][0] if position < len(stream) else "the end"
+
     def expect(kind):
         nonlocal position
-        if position >= len(stream) or stream[position][0] != kind:
+        if peek() != kind:
             seen = stream[position][1] if position < len(stream) else "the end"
             raise LibertyError(f"Liberty expects '{kind}' and finds {seen!r}")
         position += 1
@@ -77,25 +80,24 @@ def parse(text):
     def arguments():
         values = []
         expect("(")
-        while stream[position][0] != ")" if position < len(stream) else False:
+        while peek() not in (")", "the end"):
             values.append(expect("word"))
-            if position < len(stream) and stream[position][0] == ",":
+            if peek() == ",":
                 expect(",")
         expect(")")
         return values
 
     def group_body(group):
-        nonlocal position
         expect("{")
-        while position < len(stream) and stream[position][0] != "}":
+        while peek() not in ("}", "the end"):
             name = expect("word")
-            if stream[position][0] == ":":
+            if peek() == ":":
                 expect(":")
                 group.attributes[name] = expect("word")
                 expect(";")
-            elif stream[position][0] == "(":
+            elif peek() == "(":
                 values = arguments()
-                if position < len(stream) and stream[position][0] == "{":
+                if peek() == "{":
                     child = Group(name, values)
                     group_body(child)
                     group.groups.append(child)

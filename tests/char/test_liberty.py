@@ -106,6 +106,9 @@ def test_lef_area(tmp_path):
 
 @pytest.mark.parametrize("text", [
     "library (x) { a : 1; ",
+    "library (x) { a",
+    "library (x) { a (1, 2",
+    "library (x",
     "library (x) { a 1; }",
     "cell (x) { }",
     "library (x) { a : 1; } extra",
