@@ -498,18 +498,20 @@ def tracks(name, columns, rows, vertical, horizontal, via_template, extension=(0
     )
 
 
-def row_grids():
-    """Placement on half poly pitches, and the routing grids of a row cell."""
+def row_grids(offset=0):
+    """Placement on half poly pitches from x = offset, and the routing grids of a row cell."""
+    if not 0 <= offset < HALF_PITCH:
+        raise ValueError(f"a column offset of {offset} nm lies outside one half pitch")
     library = database.GridLibrary(name="aqs_row_grids")
     parts = row_templates()
-    columns = (HALF_PITCH, [0])
+    columns = (HALF_PITCH, [offset])
     hd_rows = (TRACK_PITCH, [TRACK_OFFSET])
     rails = (ROW_HEIGHT, [0])
     half_sites = (SITE_WIDTH // 2, [0])
 
     placement = grid.PlacementGrid(
         name="placement",
-        vgrid=grid.OneDimGrid(name="placement_x", scope=[0, HALF_PITCH], elements=[0]),
+        vgrid=grid.OneDimGrid(name="placement_x", scope=[0, HALF_PITCH], elements=[offset]),
         hgrid=grid.OneDimGrid(name="placement_y", scope=[0, ROW_HEIGHT], elements=[0]))
     library.append(placement)
 
@@ -527,6 +529,10 @@ def row_grids():
     # met2 on the vertical hd tracks; its ends cover the via landing
     library.append(tracks("met1_met2", (SITE_WIDTH, [SITE_WIDTH // 2]), hd_rows, ("met2", MET2_WIDTH),
                           ("met1", MET1_WIDTH), parts["met1_met2"], extension=(VIA_LANDING, 0)))
+
+    # met2 inside a cell, on half poly pitches and the hd tracks, square ends
+    library.append(tracks("met2", columns, hd_rows, ("met2", MET2_WIDTH), ("met2", MET2_WIDTH), parts["met1_met2"],
+                          extension=(MET2_WIDTH // 2, MET2_WIDTH // 2)))
 
     # rails at y = 0 and the row height, contacted at each site centre
     library.append(tracks("rail_li1", half_sites, rails, ("li1", CONTACT), ("li1", CONTACT), parts["li1_met1"]))
