@@ -41,7 +41,7 @@ $(PACKAGES): requirements.txt
 gds: $(GDS)
 lef: $(LEF)
 
-build/gds/%.gds: layout/%.py layout/sky130.py layout/cdc.py cells/%.spice $(PACKAGES)
+build/gds/%.gds: layout/%.py layout/sky130.py layout/cdc.py layout/stage.py cells/%.spice $(PACKAGES)
 	$(PYTHON) layout/$*.py --schematic cells/$*.spice -o $@
 
 build/lef/%.lef: build/gds/%.gds cells/%.spice layout/lefout.py

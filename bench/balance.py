@@ -15,6 +15,9 @@ EDGE_RAMP_S    = 0.1e-9
 WINDOW_S       = 40e-9
 POINT_BUDGET   = 200000
 
+# A wire given in femtofarads (5 for 5e-15) would hold the output still.
+WIRE_MAX_F     = 1e-12
+
 # The fall through a PNP still takes nanoseconds while its rise takes a
 # microsecond, so a long window keeps a fine step.
 MAX_STEP_S     = (20e-12, 0.5e-9)
@@ -85,8 +88,11 @@ def settled(times, values, start, what):
 # Deck
 #------------------------------------------------------------------------------
 
-def edge_copy(cell, ports, bias, tag, source):
-    """Driver, device under test and four loads; the rise copy's DUT has its own ACLKP and an output sense."""
+def edge_copy(cell, ports, bias, tag, source, wire=None):
+    """Driver, device under test and four loads; the rise copy's DUT has its own ACLKP and an output sense.
+
+    A wire capacitance, in farads, goes on the output beside the loads.
+    """
     dut = {**bias, "A": f"in_{tag}", "Y": f"out_{tag}"}
     lines = [f"* {tag} copy",
              f"VSRC_{tag} src_{tag} 0 {source}",
@@ -101,17 +107,21 @@ def edge_copy(cell, ports, bias, tag, source):
     for stage in range(1, LOAD_STAGES + 1):
         nets = {**bias, "A": load, "Y": f"load{stage}_{tag}"}
         lines.append(benchlib.instance(f"LOAD{stage}_{tag}", cell, ports, nets))
+    if wire is not None:
+        lines.append(f"CWIRE_{tag} {load} 0 {wire:.6g}")
     return lines
 
 
-def build_deck(cell, ports, environment, netlists, window=WINDOW_S, waves="waves.txt", drive=None):
+def build_deck(cell, ports, environment, netlists, window=WINDOW_S, waves="waves.txt", drive=None, wire=None):
     """Both edges of cell in one transient, each from its own operating point.
 
     The driver's input steps between the rails, or between the two levels
-    given in drive.
+    given in drive. A wire capacitance in farads loads each output.
     """
     if not window > 10 * (EDGE_START_S + EDGE_RAMP_S):
         raise benchlib.BenchError(f"window of {window:g} s is too short for an edge at {EDGE_START_S:g} s")
+    if wire is not None and not (wire > 0 and wire < WIRE_MAX_F):
+        raise benchlib.BenchError(f"a wire of {wire:g} F is not a capacitance in farads between 0 and {WIRE_MAX_F:g}")
     bias = transfer.BIAS
     ramp_end = EDGE_START_S + EDGE_RAMP_S
     low, high = ("0", "{vdd}") if drive is None else (f"{drive[0]:.6g}", f"{drive[1]:.6g}")
@@ -126,9 +136,9 @@ def build_deck(cell, ports, environment, netlists, window=WINDOW_S, waves="waves
              "",
              *transfer.DC_BIAS,
              "",
-             *edge_copy(cell, ports, bias, "rise", rising),
+             *edge_copy(cell, ports, bias, "rise", rising, wire),
              "",
-             *edge_copy(cell, ports, bias, "fall", falling),
+             *edge_copy(cell, ports, bias, "fall", falling, wire),
              "",
              benchlib.control_block(
                  "set wr_singlescale",
@@ -233,7 +243,7 @@ def figures(vin, vout, wave_rows, vdd, stated=None):
 # Bench
 #------------------------------------------------------------------------------
 
-def run(cell, pnp, window, islands, stated_config, from_stated=False):
+def run(cell, pnp, window, islands, stated_config, from_stated=False, wire=None):
     environment = benchlib.environment()
     netlist, text = benchlib.bench_netlist(environment, cell, islands)
     ports = benchlib.subckt_ports(text, cell)
@@ -265,7 +275,7 @@ def run(cell, pnp, window, islands, stated_config, from_stated=False):
 
     waves = environment.directory / f"{name}.waves.txt"
     waves.unlink(missing_ok=True)
-    deck = build_deck(edge_cell, ports, environment, netlists, window, waves.name, drive)
+    deck = build_deck(edge_cell, ports, environment, netlists, window, waves.name, drive, wire)
     output = benchlib.run_deck(deck, name, environment.directory)
     benchlib.check_reached(output, "sim_end", window, name)
     wave_rows = benchlib.read_columns(waves, 1 + len(WAVES))
@@ -285,9 +295,11 @@ def main(arguments=None):
                         help="take delays at the middle of the stated swing of the cell in CONFIG")
     parser.add_argument("--from-stated", action="store_true",
                         help="start the input under test at the stated levels, as the Liberty arcs do")
+    parser.add_argument("--wire", type=float, metavar="FARADS",
+                        help="add this wire capacitance on each output under test, beside the loads")
     options = parser.parse_args(arguments)
     return benchlib.command("balance", lambda: run(options.cell, options.pnp, options.window, options.islands,
-                                                     options.stated, options.from_stated))
+                                                     options.stated, options.from_stated, options.wire))
 
 
 if __name__ == "__main__":

@@ -228,6 +228,8 @@ def figures(loads, limits, mismatch):
     values["worst_out_high"]      = 1.0 if chosen.state == "out_high" else 0.0
     values["aclkn_peak_v"]        = max(load.peak for load in loads)
     values["aclkp_trough_v"]      = min(load.trough for load in loads)
+    values["ratio_max"]           = max(load.ratio for load in loads)
+    values["ratio_min"]           = min(load.ratio for load in loads)
     values["return_mismatch_pct"] = 100.0 * mismatch
     return values
 

@@ -22,7 +22,7 @@ module aqs_inv_1 (Y, A, ACLKN, ACLKP, VGND, VNB, VPB, VPWR);
   assign Y = ~A;
 
   specify
-    (A => Y) = (3.869, 2.073);
+    (A => Y) = (3.767, 1.987);
   endspecify
 endmodule
 `endcelldefine

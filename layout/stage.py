@@ -696,7 +696,11 @@ SEARCH_BUDGET = 20000
 
 
 def pad_options(plan, net, level, strip, others, window, landing, via=False):
-    """(rank, cost, step, strips joined) of each gate contact that reaches strip at level, and a strip of others where it can."""
+    """(rank, cost, step, strips joined) of each gate contact that reaches strip at level, and a strip of others where it can.
+
+    The cost is the poly that joins the contact to its strips, then the poly
+    of the contact that stands past them.
+    """
     found = []
     for step in range(window[0], window[1] + 1):
         if not plan.pad_fits(step, net, landing, via) or not plan.join_fits(level, step, strip, net):
@@ -707,7 +711,8 @@ def pad_options(plan, net, level, strip, others, window, landing, via=False):
             partner = min(others, key=lambda other: distance(other, x))
             if plan.join_fits(other_level(level), step, partner, net):
                 picks[other_level(level)] = partner
-        cost = sum(distance(picked, x) for picked in picks.values())
+        cost = (sum(distance(picked, x) for picked in picks.values()),
+                sum(max(0, picked[0] - x + PAD_POLY) + max(0, x + PAD_POLY - picked[1]) for picked in picks.values()))
         found.append((-len(picks), cost, step, picks))
     return sorted(found, key=lambda option: option[:3])
 

@@ -207,6 +207,39 @@ def test_window_too_short_is_an_error(tt_corner, cell_netlist, window):
         balance.build_deck("aqs_pd2nw_inv_1", ports, environment, [cell_netlist], window)
 
 
+def test_wire_loads_each_output_beside_its_loads(tt_corner, cell_netlist):
+    environment = benchlib.environment({**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)})
+    ports = benchlib.subckt_ports(cell_netlist.read_text(), "aqs_pd2nw_inv_1")
+    plain = balance.build_deck("aqs_pd2nw_inv_1", ports, environment, [cell_netlist])
+    wired = balance.build_deck("aqs_pd2nw_inv_1", ports, environment, [cell_netlist], wire=5e-15)
+    assert "CWIRE" not in plain
+    # the rise copy's wire sits behind the output sense, with the loads
+    assert "CWIRE_rise load_rise 0 5e-15" in wired and "CWIRE_fall out_fall 0 5e-15" in wired
+    assert wired.count("CWIRE") == 2
+
+
+@pytest.mark.parametrize("wire", [5.0, 1e-12, 0.0, -5e-15, float("nan")])
+def test_wire_that_is_no_capacitance_in_farads_is_an_error(tt_corner, cell_netlist, wire):
+    environment = benchlib.environment({**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)})
+    ports = benchlib.subckt_ports(cell_netlist.read_text(), "aqs_pd2nw_inv_1")
+    with pytest.raises(benchlib.BenchError, match="is not a capacitance in farads"):
+        balance.build_deck("aqs_pd2nw_inv_1", ports, environment, [cell_netlist], wire=wire)
+
+
+def test_wire_just_under_the_bound_is_taken(tt_corner, cell_netlist):
+    environment = benchlib.environment({**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)})
+    ports = benchlib.subckt_ports(cell_netlist.read_text(), "aqs_pd2nw_inv_1")
+    deck = balance.build_deck("aqs_pd2nw_inv_1", ports, environment, [cell_netlist], wire=0.999e-12)
+    assert "CWIRE_fall out_fall 0 9.99e-13" in deck
+
+
+def test_garbled_wire_on_the_command_line_fails(tt_corner, cell_netlist):
+    environment = {**tt_corner, "SIGNOFF_NETLIST": str(cell_netlist)}
+    result = subprocess.run(["python3", "bench/balance.py", "aqs_pd2nw_inv_1", "--wire", "5f"], cwd=ROOT,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 2 and "invalid float value: '5f'" in result.stderr
+
+
 def test_pnp_copy_takes_its_own_name(cell_netlist):
     text, count = balance.pnp_copy(cell_netlist.read_text(), "aqs_pd2nw_inv_1")
     assert count == 2

@@ -46,7 +46,8 @@ def test_kit_inverter_at_the_reference_load(tmp_path, corner):
     assert result.returncode == 0, result.stderr
     figures = benchlib.parse_figures(result.stdout, NAMES)
 
-    assert figures["load_ff"] == pytest.approx(kit_inv.reference_load(CONFIG, "aqs_inv_1", corner.name) * 1e15)
+    # the bench prints six significant digits
+    assert figures["load_ff"] == float(f"{kit_inv.reference_load(CONFIG, 'aqs_inv_1', corner.name) * 1e15:.6g}")
     assert figures["load_cv2_fj"] == pytest.approx(figures["load_ff"] * corner.vdd ** 2, rel=1e-4)
     # A full-swing cycle draws C VDD^2 and a little more.
     assert figures["load_cv2_fj"] < figures["energy_fj"] < 1.2 * figures["load_cv2_fj"]

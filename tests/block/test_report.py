@@ -2,13 +2,26 @@
 # test_report.py       Block figures on a hand-made DEF
 #------------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 import report
-from block_paths import CASES
+from block_paths import CASES, KIT
 
 CASE    = CASES / "clock.def"
 LIBRARY = ["aqs_inv_1"]
+
+# The hand-made DEF places aqs_inv_1 at its earlier width of 42 sites.
+CASE_LEFS = [str(KIT / "techlef" / "sky130_fd_sc_hd__nom.tlef"), str(KIT / "lef" / "sky130_fd_sc_hd.lef"),
+             str(CASES / "aqs_inv_1_42sites.lef")]
+
+
+@pytest.fixture
+def lefs():
+    missing = [path for path in CASE_LEFS if not Path(path).is_file()]
+    assert not missing, f"LEF files missing: {missing}"
+    return CASE_LEFS
 
 
 def judge(lefs, text=None, tmp_path=None):

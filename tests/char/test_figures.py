@@ -46,8 +46,10 @@ def run_bench(script, corner, folder, *options):
     return figures
 
 
-# balance from rest, balance from the stated levels, and transfer, at each corner
-RUNS = {"balance": [], "stated": ["--from-stated"], "transfer": []}
+# balance from rest, balance from the stated levels with and without the
+# wire of a routed net, and transfer, at each corner
+WIRE_F = 5e-15
+RUNS = {"balance": [], "stated": ["--from-stated"], "wire": ["--from-stated", "--wire", f"{WIRE_F:g}"], "transfer": []}
 
 
 @pytest.fixture(scope="module")
@@ -80,11 +82,12 @@ def relative(measured, reference):
 # Delay and balance
 #------------------------------------------------------------------------------
 
-def table_delays(corner, figures):
-    """Liberty delays at the input slews that the balance bench measured and four loads."""
+def table_delays(corner, figures, wire=0.0):
+    """Liberty delays at the input slews that the balance bench measured and four loads, with wire (F) beside them."""
     lib = library(corner)
     cell = lib.one("cell", CELL)
     load = LOADS * max(float(cell.one("pin", "A").attributes[key]) for key in ("rise_capacitance", "fall_capacitance"))
+    load += wire * 1e12
     timing = cell.one("pin", "Y").one("timing")
     delays = {}
     for edge, slew in (("rise", figures["input_fall_slew_ps"]), ("fall", figures["input_rise_slew_ps"])):
@@ -105,6 +108,18 @@ def test_balance_bench_against_the_table(benches, corner):
     # The mismatch of the bench, as the tables give it
     mismatch = 100 * abs(table["rise"] - table["fall"]) / ((table["rise"] + table["fall"]) / 2)
     assert abs(mismatch - figures["mismatch_pct"]) < 100 * DELAY_TOLERANCE
+
+
+@pytest.mark.parametrize("corner", corners(), ids=lambda corner: corner.name)
+def test_wired_balance_bench_against_the_table(benches, corner):
+    """The balance bench with 5 fF of wire on each output, started at the stated levels,
+    against the Liberty at four loads and the wire."""
+    figures = benches[("wire", corner.name)]
+    plain = benches[("stated", corner.name)]
+    table = table_delays(corner, figures, WIRE_F)
+    assert relative(table["rise"], figures["rise_ps"]) < DELAY_TOLERANCE, (table, figures)
+    assert relative(table["fall"], figures["fall_ps"]) < DELAY_TOLERANCE, (table, figures)
+    assert figures["rise_ps"] > plain["rise_ps"] and figures["fall_ps"] > plain["fall_ps"]
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss plan:miss:rested_delay: a cell whose input has rested at "

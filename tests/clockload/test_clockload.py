@@ -110,6 +110,15 @@ def test_figures_take_extremes_across_states():
         assert values["cn_out_low_ff"] == pytest.approx(2.1)
 
 
+def test_ratio_band_across_states_in_both_orders():
+    high, low = load("out_high", 14.77e-15, 15.13e-15), load("out_low", 13.16e-15, 17.35e-15)
+    for loads in ([high, low], [low, high]):
+        values = clockload.figures(loads, LIMITS, 0.001)
+        # 14.77 / 15.13 and 13.16 / 17.35, by hand
+        assert values["ratio_max"] == pytest.approx(0.97621, abs=1e-5)
+        assert values["ratio_min"] == pytest.approx(0.75850, abs=1e-5)
+
+
 #------------------------------------------------------------------------------
 # Limits file
 #------------------------------------------------------------------------------

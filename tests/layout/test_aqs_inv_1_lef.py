@@ -14,36 +14,42 @@ HAND = ROOT / "tests" / "cases" / "layout" / "aqs_inv_1_hand.spice"
 
 # Hand calculation for the sizes of aqs_inv_1_hand.spice (um). A step is half
 # the poly pitch, 0.215; a finger of length L takes (L + 0.28) / 0.215 steps,
-# rounded up.
-#   XMP        = 3.5 / 0.935 -> 4 fingers of 0.875, 8 steps from step 2
-#   XD1        = 4 / 0.935 -> 5 fingers of 0.8, a break of 3 steps on: 13 to 23
-#   XD2        = 7 / 0.655 -> 11 fingers of 0.635 (6.985, -0.21%) under D1:
-#                13 to 35
-#   XMN        = 1.15 / 0.655 -> 2 fingers of 0.575 at L = 0.3, 3 steps each,
-#                one joint step before D2: 6 to 12; its first column is DN,
-#                so the A contact sits 3 steps left, at step 3
-#   XCPN       = 0.65 x 3, 16 steps from a break after D2: 38 to 54
-#   XCPP       = 0.9 x 5, 25 steps from a break after D1: 26 to 51; its gate
-#                holds the contact on XCPN's first gate, at step 40
-#   XCNN       = 0.65 x 4, 20 steps sharing XCPN's last column: 54 to 74
-#   XCNP       = 0.9 x 6, 30 steps sharing XCPP's last column: 51 to 81; its
-#                gate holds the contact on XCNN's first gate, at step 56
-#   width      = 81 * 0.215 + 0.125 + 0.135 = 17.675 -> 39 sites = 17.94
-#   A          = met1 gate row (y 1.19 +- 0.07), steps 1 to 5: x 0.215 to 1.075
-#   Y          = gate row over the D2 drains, steps 15 to 35: x 3.225 to 7.525
-#   ACLKP      = met2 track nearest the step 40 contact (x 8.6): x 8.51
-#   ACLKN      = met2 track nearest the step 56 contact (x 12.04): x 12.19
+# rounded up. The plan's x runs from step 0; the cell edge lies 0.26 left of
+# the first contact column (0.125 of diffusion and half of difftap.3).
+#   XMP        = 2 x 0.8, columns DP, ACLKP, DP at steps 0, 2, 4, so that D1
+#                shares its DP column
+#   XD1        = 3 x 0.935, wider than XMP, so a joint step: from step 5,
+#                columns Y, DP, Y at 7, 9, 11
+#   XMN        = 1 x 0.5 at L = 0.3, 3 steps; XD2 = 4 x 0.655 from a joint
+#                step on; D2 starts under D1 at step 5, so XMN runs 1 to 4
+#                and XD2 has columns Y, DN, Y, DN at 7, 9, 11, 13
+#   A contact  = first step inside both gates (XMN 0.385 to 0.685, XMP 0.14
+#                to 0.72): step 2, x 0.43
+#   XCPN       = 0.65 x 1.0, 6 steps from a break after D2: 16 to 22, gate
+#                3.585 to 4.585
+#   XCPP       = 0.93 x 1.44, 8 steps from a break after D1: 14 to 22, gate
+#                3.15 to 4.59; the shared contact at the first step in both
+#                gates, 17
+#   XCNN       = 0.65 x 1.2, 7 steps on XCPN's last column: 22 to 29
+#   XCNP       = 0.93 x 1.6, 9 steps on XCPP's last column: 22 to 31; the
+#                contact at step 23, x 4.945
+#   width      = 31 x 0.215 + 0.26 + 0.26 = 7.185 -> 16 sites = 7.36
+#   A          = met1 gate row (y 1.19 +- 0.07), four steps from the edge:
+#                steps 0 to 4, x 0.26 to 1.12
+#   Y          = gate row over the D2 drains, steps 7 to 11: x 1.765 to 2.625
+#   ACLKP      = met2 track nearest the step 17 contact (x 3.915): x 3.91
+#   ACLKN      = met2 track nearest the step 23 contact (x 5.205): x 5.29
 #   clock pins = y 0.51 to 2.21 on the hd tracks, met2 ends 0.16 further
 EXPECTED = {
-    "SIZE":  (17.94, 2.72),
-    "VPWR":  (0.0, 2.48, 17.94, 2.96),
-    "VGND":  (0.0, -0.24, 17.94, 0.24),
-    "A":     (0.215, 1.12, 1.075, 1.26),
-    "Y":     (3.225, 1.12, 7.525, 1.26),
-    "ACLKP": (8.44, 0.35, 8.58, 2.37),
-    "ACLKN": (12.12, 0.35, 12.26, 2.37),
-    "VPB":   (-0.19, 1.305, 18.13, 2.91),
-    "VNB":   (0.0, 0.0, 17.94, 2.72),
+    "SIZE":  (7.36, 2.72),
+    "VPWR":  (0.0, 2.48, 7.36, 2.96),
+    "VGND":  (0.0, -0.24, 7.36, 0.24),
+    "A":     (0.26, 1.12, 1.12, 1.26),
+    "Y":     (1.765, 1.12, 2.625, 1.26),
+    "ACLKP": (3.84, 0.35, 3.98, 2.37),
+    "ACLKN": (5.22, 0.35, 5.36, 2.37),
+    "VPB":   (-0.19, 1.305, 7.55, 2.91),
+    "VNB":   (0.0, 0.0, 7.36, 2.72),
 }
 METAL_PINS = ["VPWR", "VGND", "A", "Y", "ACLKP", "ACLKN"]
 
@@ -69,14 +75,19 @@ def pin_rects(lef, name):
             for row in re.findall(r"RECT ([\d.-]+) ([\d.-]+) ([\d.-]+) ([\d.-]+) ;", pin_body(lef, name))]
 
 
+# LEF coordinates are whole nanometres; the points between them are floats.
+ROUNDING = 1e-9
+
+
 def covered(rects, x, y):
-    return any(rect[0] <= x <= rect[2] and rect[1] <= y <= rect[3] for rect in rects)
+    return any(rect[0] - ROUNDING <= x <= rect[2] + ROUNDING and rect[1] - ROUNDING <= y <= rect[3] + ROUNDING
+               for rect in rects)
 
 
 def test_size_in_sites(lef):
     width, height = (float(value) for value in re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", lef).groups())
     assert (width, height) == EXPECTED["SIZE"]
-    assert round(width / 0.46, 6) == 39
+    assert round(width / 0.46, 6) == 16
 
 
 def test_pins_in_port_order(lef):
