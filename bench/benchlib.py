@@ -120,6 +120,16 @@ def parse_figures(text, names):
     return found
 
 
+def printed_figures(text):
+    """Every `name = number` line that a bench printed, as {name: value}; a later line wins."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match:
+            figures[match.group(1)] = parse_number(match.group(2), match.group(1))
+    return figures
+
+
 def print_figures(figures, stream=None):
     stream = sys.stdout if stream is None else stream
     width = max(len(name) for name in figures)

@@ -173,12 +173,7 @@ def run_bench(script, options, cell, config_path, netlist, corner, folder, confi
     (Path(folder) / "bench.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ScaleError(f"{script} at {corner.name} in {folder} failed: {result.stderr.strip()}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = benchlib.FIGURE_LINE.match(line)
-        if match:
-            figures[match.group(1)] = benchlib.parse_number(match.group(2), match.group(1))
-    return figures
+    return benchlib.printed_figures(result.stdout)
 
 
 def extract(cell, schematic_text, folder):

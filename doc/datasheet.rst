@@ -39,8 +39,8 @@ Pin      Direction  Layer   Use
 =======  =========  ======  =============================================
 A        input      met1    signal
 Y        output     met1    signal
-ACLKP    inout      met2    charging clock, vertical track x = 8.97 um
-ACLKN    inout      met2    discharging clock, vertical track x = 13.57 um
+ACLKP    inout      met2    charging clock, vertical track x = 3.91 um
+ACLKN    inout      met2    discharging clock, vertical track x = 5.29 um
 VPWR     inout      met1    power rail
 VGND     inout      met1    ground rail
 VPB      inout      nwell   pfet body, tied by the row's tap cells
@@ -50,41 +50,69 @@ VNB      inout      pwell   nfet body, tied by the row's tap cells
 The cell has the kit's frame: met1 rails, the row n-well from y = 1.305 um to
 2.91 um across the whole width, and no tap, so it abuts kit cells and library
 cells in rows of either orientation. The clock pins span y = 0.35 um to
-2.37 um on met2.
+2.37 um on met2, and A and Y lie on the met1 track at y = 1.19 um.
 
 2.2 Devices
 -----------
 
-The devices were sized on the schematic with the fingers that the layout
-draws, and the schematic names them (m), because the kit's models of fingers
-0.575 um to 0.935 um wide gave less transfer margin than single devices of
-the same total width. The pull-up has three fingers, so that the stated swing
-that holds at both corners has its middle where the cell is balanced at tt
-(design review, K1). The sizes are listed in the following table.
+The devices are written in the schematic as the fingers that the layout draws
+(w per finger, m fingers), because the kit's models of narrow fingers give
+less transfer margin than single devices of the same total width. Their sizes
+are the least at which the cell meets its bounds (section 3.5), and they are
+listed in the following table.
 
 =====  =============  ========================  ========================
 Name   Device         Fingers x W / L (um)      Connection
 =====  =============  ========================  ========================
-XMP    pfet_01v8_hvt  3 x 0.875 / 0.16          pull-up, ACLKP to DP
-XD1    pfet_01v8_hvt  9 x 0.935 / 0.15          D1, DP to Y, gate on Y
-XD2    nfet_01v8      11 x 0.635 / 0.15         D2, Y to DN, gate on Y
-XMN    nfet_01v8      2 x 0.575 / 0.4           pull-down, DN to ACLKN
-XCPN   nfet_01v8      1 x 0.65 / 4.4            ACLKP to VGND
-XCPP   pfet_01v8_hvt  1 x 0.93 / 4.6            ACLKP to VPWR
-XCNN   nfet_01v8      1 x 0.65 / 5.3            ACLKN to VGND
-XCNP   pfet_01v8_hvt  1 x 0.93 / 5.6            ACLKN to VPWR
+XMP    pfet_01v8_hvt  1 x 0.935 / 0.15          pull-up, ACLKP to DP
+XD1    pfet_01v8_hvt  3 x 0.935 / 0.15          D1, DP to Y, gate on Y
+XD2    nfet_01v8      4 x 0.655 / 0.15          D2, Y to DN, gate on Y
+XMN    nfet_01v8      1 x 0.42 / 0.35           pull-down, DN to ACLKN
+XCPN   nfet_01v8      1 x 0.65 / 1.0            ACLKP to VGND
+XCPP   pfet_01v8_hvt  1 x 0.93 / 1.44           ACLKP to VPWR
+XCNN   nfet_01v8      1 x 0.65 / 1.44           ACLKN to VGND
+XCNP   pfet_01v8_hvt  1 x 0.93 / 1.44           ACLKN to VPWR
 =====  =============  ========================  ========================
 
 Each clock carries a compensation capacitor built from an nfet to VGND and a
-pfet to VPWR, with the same split on both clocks (design review, section 5).
-The capacitors hold C_P / C_N within 0.733 to 1.00 in both input states.
+pfet to VPWR. The pfet holds 67% of the gate area on ACLKP and 59% on ACLKN,
+around the 65% split that held the ring of design review C2 (G4 there). The
+capacitors hold C_P / C_N within 0.733 to 1.00 in both input states.
 
-2.3 Area
+2.3 Layout
+----------
+
+layout/aqs_inv_1.py describes the cell to the stage generator layout/stage.py:
+one stage, whose pull-up is XMP and pull-down XMN, with D1 and D2, and the
+capacitor pair of each clock. The generator reads the sizes and nets from the
+schematic. It draws the pfets in the n-well row and the nfets below it on
+half poly pitches (0.215 um), sharing a contact column wherever two devices
+meet on one net and adding one step where the finger width changes. D1 lies
+over D2 so that their drain columns line up and join Y in li1 through the gate
+contact row at y = 1.19 um, where every gate contact sits. The floorplan along
+x, in steps from the first contact column, is given in the following table.
+
+===========  =========================================  ==================================
+Steps        pfet row                                   nfet row
+===========  =========================================  ==================================
+0 to 4       XMP from step 2 (ACLKP, DP)                XMN (ACLKN at 0, DN at 3)
+4 to 12      XD1 from the shared DP column, to step 10  XD2 after a joint step, to step 12
+13 to 29     XCPP 13 to 21, XCNP 21 to 29               XCPN 15 to 21, XCNN 21 to 29
+===========  =========================================  ==================================
+
+The contacts of A (step 1), of the diodes (steps 5 and 9) and of the
+capacitors (steps 17 and 23) lie on the gate contact row, with one npc band
+along it from edge to edge, as the kit's cells draw it (design review, G1).
+ACLKP runs on the met1 track at y = 2.21 um, DP at 1.87 um, DN at 0.85 um and
+ACLKN at 0.51 um, each to its columns and the clocks on to their met2 pins.
+
+2.4 Area
 --------
 
-The cell is 42 sites wide (19.32 um by 2.72 um, 52.55 um2), 14.0 times the
-3.75 um2 of sky130_fd_sc_hd__inv_1. The compensation capacitors take more
-than half of each row. Figure aqs_inv_1.area_um2 of run K.
+The cell is 15 sites wide (6.90 um by 2.72 um, 18.77 um2), 5.0 times the
+3.75 um2 of sky130_fd_sc_hd__inv_1 and 2.8 times smaller than the first
+drawing of 42 sites (52.55 um2). The core of the four logic devices takes 8
+sites, the compensation capacitors 7. Figure aqs_inv_1.area_um2 of run P.
 
 3. Measured Figures of aqs_inv_1
 ================================
@@ -94,29 +122,28 @@ than half of each row. Figure aqs_inv_1.area_um2 of run K.
 
 The transfer bench sweeps the DC transfer curve f of one cell, settles a chain
 of six and proposes, for its corner alone, the widest swing L, H with
-f(L) >= H + 50 mV and f(H) <= L - 50 mV. The stated swing must hold at both
-corners at once, as shares of VDD. Of the pairs that do, the library states
-the one with the largest margin, 0.368 and 0.528 of VDD, which leaves room for
-the cells with deeper networks (design review, R8). The figures are given in
-the following table (run K).
+f(L) >= H + 50 mV and f(H) <= L - 50 mV. The stated swing holds at both
+corners at once, as shares of VDD: 0.368 and 0.528, unchanged from the first
+drawing of the cell. The figures are given in the following table (run P).
 
 ==========================================  ================  ================
 Figure                                      tt_025C_1v80      ss_025C_1v60
 ==========================================  ================  ================
-f(0), f(VDD) (V)                            1.685, 0.035      1.443, 0.016
-largest gain                                2.80              5.54
-chain of six, low / high (share of VDD)     0.036 / 0.908     0.032 / 0.878
-proposed L / H for this corner alone        0.272 / 0.672     0.316 / 0.594
-its margin (mV)                             50.2              50.0
+f(0), f(VDD) (V)                            1.656, 0.036      1.413, 0.017
+largest gain                                2.35              5.11
+chain of six, low / high (share of VDD)     0.087 / 0.860     0.079 / 0.833
+proposed L / H for this corner alone        0.308 / 0.621     0.334 / 0.571
+its margin (mV)                             50.4              50.2
 stated L / H (share of VDD)                 0.368 / 0.528     0.368 / 0.528
-f(L), f(H) (share of VDD)                   0.587, 0.334      0.566, 0.325
-stated margin (mV)                          61.5              61.5
-static ACLKP current at L / at H (nA)       1551 / 1590       174 / 98.5
+f(L), f(H) (share of VDD)                   0.575, 0.338      0.563, 0.328
+stated margin (mV)                          54.6              56.7
+static ACLKP current at L / at H (nA)       715 / 706         63.5 / 41.6
 ==========================================  ================  ================
 
-Both input levels lie between the thresholds of the two pull devices, so a
-cell draws a static current from ACLKP to ACLKN in DC mode. This is the
-leakage of the Liberty.
+At tt the margin is set by f(H), the low output with the input at H, and at
+ss by f(L). Both input levels lie between the thresholds of the two pull
+devices, so a cell draws a static current from ACLKP to ACLKN in DC mode.
+This is the leakage of the Liberty.
 
 3.2 Chain stepped between L and H
 ---------------------------------
@@ -124,18 +151,18 @@ leakage of the Liberty.
 The same bench drives two chains of six with a step between the stated L and
 H and reads stage 1 and stage 6 at 90 ns, where the logic check judges an
 output (0.9 of the 100 ns logic step), and at 100 ns (design review, R9). The
-levels, as shares of VDD, are given in the following table (run K).
+levels, as shares of VDD, are given in the following table (run P).
 
 =====================  =========  ==========  =========  ==========
 Output                 tt, 90 ns  tt, 100 ns  ss, 90 ns  ss, 100 ns
 =====================  =========  ==========  =========  ==========
-stage 1, heading low   0.334      0.334       0.326      0.325
-stage 1, heading high  0.587      0.587       0.566      0.566
-stage 6, heading high  0.719      0.721       0.630      0.633
-stage 6, heading low   0.233      0.231       0.288      0.285
+stage 1, heading low   0.338      0.338       0.328      0.328
+stage 1, heading high  0.575      0.575       0.563      0.563
+stage 6, heading high  0.707      0.708       0.626      0.629
+stage 6, heading low   0.239      0.238       0.288      0.285
 =====================  =========  ==========  =========  ==========
 
-Every output lies beyond its level by at least 61.5 mV (figure step_slack_mv).
+Every output lies beyond its level by at least 54.6 mV (figure step_slack_mv).
 Stage 1 has reached its DC level, so the slack equals the DC margin.
 
 3.3 Balance and delay
@@ -144,26 +171,30 @@ Stage 1 has reached its DC level, so the slack equals the DC margin.
 The balance bench drives the cell from another aqs_inv_1, whose input steps
 between the rails from rest, and loads it with the inputs of four. Each edge
 starts from the DC operating point, and the delay is taken at the middle of
-the stated swing, 0.448 of VDD. The figures are given in the following table
-(run K), with sky130_fd_sc_hd__inv_1 beside them: driven by another
+the stated swing, 0.448 of VDD. The same bench with 5 fF of wire on the
+output, the load of a routed fan-out of four in the slice (design review,
+Q1), sets the scale of the cell. The figures are given in the following table
+(run P), with sky130_fd_sc_hd__inv_1 beside them: driven by another
 sky130_fd_sc_hd__inv_1, loaded with the same capacitance as four aqs_inv_1
-inputs (37.3 fF at tt, 32.9 fF at ss), delays at 50% of VDD (run L).
+inputs (13.6 fF at tt, 12.3 fF at ss), delays at 50% of VDD (run T).
 
 ==============================  ================  ================
 Figure                          tt_025C_1v80      ss_025C_1v60
 ==============================  ================  ================
 threshold (V)                   0.806             0.717
-rise delay (ps)                 1229.2            7349.6
-fall delay (ps)                 1263.9            4755.9
-mismatch                        2.79%             42.9%
-ACLKP charge per rise (fC)      58.5              43.2
-share of it reaching the load   0.569             0.541
-inv_1 rise / fall delay (ps)    296 / 139         423 / 177
+rise delay (ps)                 1136              6701
+fall delay (ps)                 1126              4636
+mismatch                        0.86%             36.4%
+with 5 fF of wire: rise (ps)    1400              8103
+with 5 fF of wire: fall (ps)    1372              5526
+ACLKP charge per rise (fC)      20.9              15.4
+share of it reaching the load   0.579             0.562
+inv_1 rise / fall delay (ps)    122 / 63          177 / 85
 ==============================  ================  ================
 
-The balance row binds at tt only (at most 10%) and the delay rows at both
-corners (at most 10 ns). The ACLKP charge is taken from the input edge until
-the output has made 90% of its step.
+The balance row binds at tt only (at most 10%), the delay rows and the wired
+rows at both corners (at most 10 ns). The ACLKP charge is taken from the
+input edge until the output has made 90% of its step.
 
 3.4 Clock load
 --------------
@@ -172,22 +203,95 @@ The clock-load bench ramps ACLKP from VDD to 0 while ACLKN ramps from 0 to VDD
 over 100 ns and takes each clock's capacitance as the charge it moves over
 VDD, with no capacitor added by the bench. The half generator's free extremes
 follow as 2 VDD C_P / (C_P + C_N) for ACLKN and VDD (C_P - C_N) / (C_P + C_N)
-for ACLKP. The figures are given in the following table (run K).
+for ACLKP. The figures are given in the following table (run P).
 
 =========================  ================  ================
 Figure                     tt_025C_1v80      ss_025C_1v60
 =========================  ================  ================
-output high: C_P / C_N     48.63 / 51.45 fF  45.55 / 48.36 fF
-output high: ratio         0.945             0.942
-output low: C_P / C_N      43.58 / 57.47 fF  41.06 / 54.26 fF
-output low: ratio          0.758             0.757
-highest ACLKN peak         1.749 V           1.552 V
-lowest ACLKP trough        -0.247 V          -0.222 V
+output high: C_P / C_N     14.69 / 15.07 fF  13.77 / 14.26 fF
+output high: ratio         0.975             0.966
+output low: C_P / C_N      13.08 / 17.29 fF  12.34 / 16.44 fF
+output low: ratio          0.757             0.751
+highest ACLKN peak         1.777 V           1.572 V
+lowest ACLKP trough        -0.249 V          -0.228 V
 =========================  ================  ================
 
+With the data, C_P changes by 1.6 fF and C_N by 2.2 fF at tt: the pull-up's
+gate and the DP node load ACLKP while the output is high, the pull-down's
+gate and the DN node load ACLKN while it is low. The capacitors are sized so
+that both ratios keep at least 0.016 from the edges of the band at both
+corners (own rows clock_ratio_max_aqs_inv_1 and clock_ratio_min_aqs_inv_1).
 These extremes hold for linear capacitors. With MOS capacitors and an ideal
 inductor between the clocks they can reach further (design review, C1); the
 adiabatic bench will measure them.
+
+3.5 Least scale
+---------------
+
+The logic devices were swept on the schematic over whole fingers of 0.42 um
+to the full row (0.935 um pfet, 0.655 um nfet), 144 points in all
+(bench/scale_aqs_inv_1.toml): pull-ups of 0.42, 0.65 and 0.935 um, 2 to 4 D1
+fingers, 3 to 6 D2 fingers, and pull-downs of 0.42 um at 0.30 to 0.50 um.
+Each point ran the transfer bench, the balance bench and the balance bench
+with 5 fF of wire at both corners (run S). The delays do not bind at this
+scale: with the wire every point rose within 9.95 ns at ss on the schematic.
+The stated margin needs three D1 fingers or more, and the balance a strong
+pull-up against a long pull-down. 17 points meet every bound; 110 miss the balance and 83
+the margin. The six with the least gate width, all with three D1 fingers,
+are given in the following table (run S).
+
+===  ===========  ===========  ===========  =============  =======  ==================
+No.  XMP          XD2          XMN          Margin (mV)    Balance  Wire at ss (ns)
+                                            tt / ss        at tt    rise / fall
+===  ===========  ===========  ===========  =============  =======  ==================
+70   1 x 0.65     4 x 0.655    0.42 / 0.40  55.8 / 62.2    9.2%     6.54 / 3.94
+117  1 x 0.935    4 x 0.655    0.42 / 0.35  54.6 / 56.7    6.7%     5.82 / 3.67
+118  1 x 0.935    4 x 0.655    0.42 / 0.40  53.2 / 63.3    5.8%     5.93 / 4.12
+74   1 x 0.65     5 x 0.655    0.42 / 0.40  64.9 / 62.0    7.9%     6.45 / 4.02
+121  1 x 0.935    5 x 0.655    0.42 / 0.35  63.6 / 56.5    5.4%     5.72 / 3.73
+122  1 x 0.935    5 x 0.655    0.42 / 0.40  62.1 / 63.2    7.2%     5.81 / 4.19
+===  ===========  ===========  ===========  =============  =======  ==================
+
+A point is accepted only from its extracted cell (design review, Q4). The
+cores that met every bound at the least widths were drawn, each with the
+capacitors of the chosen cell and with the ACLKN nfet one step shorter, and
+extracted in a copy of the project (bench/scale_aqs_inv_1_extracted.toml,
+run E). On the extracted cell the pull-down of 0.42/0.40 misses the balance
+(11.1% and 11.2%), although it met it on the schematic, because the drawn DN
+and Y nodes slow the fall (design review, G5); at 0.42/0.35 the balance is
+0.86%. Five D2 fingers give 63.6 mV at tt instead of 54.6 mV, but one site
+more. The chosen point is the one with the fewest sites, then the least gate
+width: four D2 fingers and the pull-down at 0.35 um, 15 sites. Its figures
+are those of this datasheet (run P), which signoff judges on the extracted
+cell.
+
+The width of the cell is set by its compensation (design review, G3). Against
+the first drawing of the cell the figures are given in the following table:
+42 sites from runs K and Q, 15 sites from runs P and T.
+
+=========================================  ======================  ======================
+Figure                                     42 sites                15 sites
+=========================================  ======================  ======================
+width (sites), area (um2)                  42, 52.55               15, 18.77
+area over sky130_fd_sc_hd__inv_1           14.0                    5.0
+stated margin, tt / ss (mV)                61.5 / 61.5             54.6 / 56.7
+rise / fall at tt (ps)                     1229 / 1264             1136 / 1126
+rise / fall at ss (ps)                     7350 / 4756             6701 / 4636
+with 5 fF of wire, tt (ps)                 1330 / 1367             1400 / 1372
+with 5 fF of wire, ss (ps)                 7898 / 5107             8103 / 5526
+C_P / C_N, output high, tt                 0.945                   0.975
+C_P / C_N, output low, tt                  0.758                   0.757
+C_P / C_N, output high / low, ss           0.942 / 0.757           0.966 / 0.751
+input capacitance, tt / ss (fF)            9.32 / 8.21             3.41 / 3.07
+static ACLKP current at L / H, tt (nA)     1551 / 1590             715 / 706
+energy per rising / falling edge, tt (fJ)  40.8 / 6.3              14.1 / 1.8
+energy per rising / falling edge, ss (fJ)  27.8 / 6.0              10.3 / 1.8
+=========================================  ======================  ======================
+
+The energy is the one that every supply delivers over one edge at four loads
+and the first input slew, less the standing current (section 4.2). The static
+current between L and H still outweighs it: 715 nA at 1.8 V is 129 fJ over one
+100 ns logic step.
 
 4. DC-Mode Liberty
 ==================
@@ -221,64 +325,68 @@ its level at the end of the run. Both delay thresholds therefore lie at
 0.448 VDD. The output slews are taken on the output's own swing, which is
 the definition closest to that of the input. A timing tool passes an output
 slew on as the next input's slew, and the two definitions differ: the
-output's own swing (0.25 of VDD at tt) is wider than the stated swing (0.16
+output's own swing (0.24 of VDD at tt) is wider than the stated swing (0.16
 of VDD).
 
 Each table has three input slews and four loads (design review, R4). The
 loads are one to eight aqs_inv_1 inputs. The slews run from the edge of an
-aqs_inv_1 with one load, on the stated swing, to the output slew of one with
-eight loads, on its own swing. The index is listed in the following table.
+aqs_inv_1 with one load, on the stated swing (23 ps at tt, 106 to 166 ps at
+ss in run P), to the output slew of one with eight loads, on its own swing
+(0.27 ns at tt, 1.35 ns at ss), each rounded out. The index is listed in the
+following table.
 
 ===================  ===========================  ===========================
 Index                tt_025C_1v80                 ss_025C_1v60
 ===================  ===========================  ===========================
-input slew (ns)      0.02, 0.1, 0.4               0.1, 0.4, 1.6
-load (fF)            9.3, 18.7, 37.3, 74.6        8.2, 16.4, 32.8, 65.6
+input slew (ns)      0.02, 0.08, 0.3              0.1, 0.4, 1.4
+load (fF)            3.4, 6.8, 13.6, 27.3         3.1, 6.1, 12.3, 24.6
 ===================  ===========================  ===========================
 
 4.2 Figures
 -----------
 
-The figures of the Liberty are given in the following table (run K). The
+The figures of the Liberty are given in the following table (run P). The
 delays are at the first input slew and four loads. The energy is the one that
 every supply delivers over one rising and one falling output, less the
 standing current, before the load's C VDD^2 is taken out. The Liberty's
 internal power is that energy less C VDD^2 / 2 for each edge, which ACLKP
-carries. sky130_fd_sc_hd__inv_1 at the same loads is beside it (run L).
+carries. sky130_fd_sc_hd__inv_1 at the same loads is beside it (run T).
 
 =====================================  ================  ================
 Figure                                 tt_025C_1v80      ss_025C_1v60
 =====================================  ================  ================
-input capacitance, A (fF)              9.32              8.21
-rise / fall delay (ps)                 670 / 765         3865 / 2072
-rise / fall slew, own swing (ps)       173 / 184         833 / 719
-energy per rise and fall (fJ)          47.0              33.7
-inv_1: energy per rise and fall (fJ)   125.0             87.4
-leakage, A low / A high (nW)           2793 / 2862       278 / 158
+input capacitance, A (fF)              3.41              3.07
+rise / fall delay (ps)                 651 / 631         3770 / 1988
+rise / fall slew, own swing (ps)       164 / 156         846 / 650
+energy per rise and fall (fJ)          15.8              12.1
+inv_1: energy per rise and fall (fJ)   48.1              34.6
+leakage, A low / A high (nW)           1286 / 1271       102 / 67
 inv_1: leakage, A low / A high (nW)    0.0002 / 0.0027   0.0001 / 0.0004
-characterisation run time (s)          30.0              28.4
+characterisation run time (s)          RUNP_CHAR_TT      RUNP_CHAR_SS
 =====================================  ================  ================
 
 ACLKP charges the load only from f(H) to f(L), so a cycle costs C VDD (f(L) -
 f(H)) rather than C VDD^2. In DC mode the static current between the stated
-levels outweighs it: 2.8 uW at tt is 280 fJ over one 100 ns logic step. ACLKN
-sits at 0 V and delivers no energy, so its entries are zero. The Verilog model
-cells/aqs_inv_1.v takes (A => Y) = (3.869, 2.073) ns, the slower corner's
-delays at the same point, so that a gate-level simulation is no faster than
-the cell.
+levels outweighs it: 1.29 uW at tt is 129 fJ over one 100 ns logic step.
+ACLKN sits at 0 V and delivers no energy, so its entries are zero. The Verilog
+model cells/aqs_inv_1.v takes (A => Y) = (3.767, 1.987) ns, the slower
+corner's delays at the first slew and four inputs' load, so that a gate-level simulation is no
+faster than the cell.
 
 4.3 Checks of the figures
 -------------------------
 
 tests/char/test_figures.py holds each kind of figure against a second
 simulation or a hand calculation, each far tighter than a factor of 2. The
-comparisons are listed in the following table (run K).
+comparisons are listed in the following table (run P).
 
 =====================================  ==========================================  =========
 Figure                                 Compared with                               Bound
 =====================================  ==========================================  =========
 rise and fall delay                    the balance bench with its driver held so   10%
                                        that the input starts at L or H
+rise and fall delay with the wire      the same bench with 5 fF of wire, against   10%
+                                       the tables at four loads and the wire
 balance mismatch                       the same bench                              10 points
 leakage, each state                    VDD times the DC curve's static current     1%
 output levels                          the DC curve, and stage 1 of the chain at   1%
@@ -289,21 +397,22 @@ internal power                         drawn energy less C VDD^2 / 2            
 =====================================  ==========================================  =========
 
 The balance bench started from rest, whose driver steps between the rails,
-gives delays 1.6 to 2.2 times those of the tables at both corners: the input
+gives delays 1.7 to 2.2 times those of the tables at both corners: the input
 of the cell under test has rested near a rail, well beyond L or H, and its
 output starts further from the middle. The Liberty follows the arcs check,
-which starts at L and H (design review, R6). A chain of eight from rest was
-slower than OpenSTA with this Liberty by the figures of section 4.4. The
-case is kept as a strict expected failure and listed as plan:miss:rested_delay.
+which starts at L and H (design review, R6). The case is kept as a strict
+expected failure and listed as plan:miss:rested_delay.
 
 4.4 Chains in a timing tool
 ---------------------------
 
-OpenSTA read the Liberty and timed a chain of eight aqs_inv_1, each loaded by
-the next, with the first input slew that ngspice gave. ngspice ran the same
-chain from rest and with the measured edge 100 ns after a first one, when
-every node has left its level at rest but not yet reached it again. The
-totals are given in the following table (run M).
+OpenSTA read the Liberty of the 42-site cell and timed a chain of eight
+aqs_inv_1, each loaded by the next, with the first input slew that ngspice
+gave. ngspice ran the same chain from rest and with the measured edge 100 ns
+after a first one, when every node has left its level at rest but not yet
+reached it again. The totals are given in the following table (run M). The
+study was not repeated at 15 sites; the balance bench from rest gives the
+same ratio to the tables at both scales (section 4.3).
 
 =======================  ==========  ============  ======  ===============  ======
 Corner, chain input      OpenSTA     from rest     error   after one step   error
@@ -331,21 +440,22 @@ The reference cell is also measured with the kit's PNP
 sky130_fd_pr__pnp_05v5_W0p68L0p68 in place of each junction (emitter at the
 anode, base at the cathode, collector at VNB, scaled by the drawn area). Each
 cell's delays are taken at the middle of its own stated swing. The figures
-are given in the following table, all from run K.
+are given in the following table: aqs_inv_1 at 15 sites from run P, the
+reference cell from run K.
 
 ===============================================  ==============  ===============  ===================
 Figure                                           aqs_inv_1       aqs_pd2nw_inv_1  aqs_pd2nw_inv_1, PNP
 ===============================================  ==============  ===============  ===================
-area (um2)                                       52.55           33.78            33.78
+area (um2)                                       18.77           33.78            33.78
 stated L / H (share of VDD)                      0.368 / 0.528   0.424 / 0.545    no levels
-stated margin, tt / ss (mV)                      61.5 / 61.5     47.0 / 47.3      no levels
-best margin of one corner, tt / ss (mV)          50.2 / 50.0     50.1 / 50.1      -0.37 / -0.74
-rise / fall at tt (ps)                           1229 / 1264     1966 / 2860      154559 / 3720
-rise / fall at ss (ps)                           7350 / 4756     15389 / 6356     1237230 / -11663
-ACLKP charge per rising output at tt (fC)        58.5            48.1             14985
-share of that charge reaching the load at tt     0.569           0.630            0.0015
-static ACLKP current at L / at H, tt (nA)        1551 / 1590     1945 / 900       15288 / 15185
-static ACLKP current at L / at H, ss (nA)        174 / 98.5      329 / 57.4       1567 / 1523
+stated margin, tt / ss (mV)                      54.6 / 56.7     47.0 / 47.3      no levels
+best margin of one corner, tt / ss (mV)          50.4 / 50.2     50.1 / 50.1      -0.37 / -0.74
+rise / fall at tt (ps)                           1136 / 1126     1966 / 2860      154559 / 3720
+rise / fall at ss (ps)                           6701 / 4636     15389 / 6356     1237230 / -11663
+ACLKP charge per rising output at tt (fC)        20.9            48.1             14985
+share of that charge reaching the load at tt     0.579           0.630            0.0015
+static ACLKP current at L / at H, tt (nA)        715 / 706       1945 / 900       15288 / 15185
+static ACLKP current at L / at H, ss (nA)        63.5 / 41.6     329 / 57.4       1567 / 1523
 ===============================================  ==============  ===============  ===================
 
 With the PNP the transfer bench finds no pair of levels, so its static
@@ -386,17 +496,19 @@ The slice block/aqs_slice.v holds 13 aqs_inv_1, eight in a chain and one
 driving four. Its two inputs enter through sky130_fd_sc_hd__buf_1 and its
 five outputs leave through sky130_fd_sc_hd__inv_1. OpenROAD places it in ten
 unithd rows of 184 sites, alternately N and FS, with 36
-sky130_fd_sc_hd__tapvpwrvgnd_1 and 217 kit fillers, and routes it with the
+sky130_fd_sc_hd__tapvpwrvgnd_1 and kit fillers, and routes it with the
 router's seed fixed. VPWR and VGND run on the kit's met1 rails, met4 straps
 of 1.6 um at a pitch of 27.14 um and met5 straps of 1.6 um at a pitch of
-13.6 um, whose ends at the die edge are the supply pins.
+13.6 um, whose ends at the die edge are the supply pins. The core keeps the
+size it had for the 42-site cell, so the slice now fills a seventh of it;
+the cells of the next steps join it there.
 
 ACLKP and ACLKN each have a block pin on met2 at the bottom edge, a met2
 trunk of 1.0 um in a side margin, and a met3 strap of 0.34 um on a fixed
 track of every row: 1.02 um above the row's lower edge for ACLKP and 1.70 um
 for ACLKN. An M2M3_PR via joins the strap to each cell's met2 pin. By hand,
 one strap across the core has 0.125 ohm/sq x 88.13 um / 0.34 um = 32.4 ohm.
-The figures of the slice are given in the following table, from run N.
+The figures of the slice are given in the following table, from run P.
 
 ==========================================  ==========================
 Figure                                      Value
@@ -404,28 +516,29 @@ Figure                                      Value
 die (um)                                    99.36 x 38.08
 core (um)                                   84.64 x 27.20
 core area (um2)                             2302.21
-cell area, cells and taps (um2)             754.47
-utilisation (%)                             32.77
-aqs_inv_1 in N rows / in FS rows            7 / 6
+cell area, cells and taps (um2)             315.30
+utilisation (%)                             13.70
+aqs_inv_1 in N rows / in FS rows            RUNP_N / RUNP_FS
 greatest distance from a cell to a tap (um) 6.67
 ACLKP wire length, met2 / met3 (um)         31.11 / 881.30
 ACLKN wire length, met2 / met3 (um)         31.79 / 881.30
 ACLKP / ACLKN vias (M2M3_PR)                23 / 23
-OpenROAD flow, 2 cores (s)                  4.6
+OpenROAD flow, 2 cores (s)                  RUNP_FLOW
 ==========================================  ==========================
 
-signoff's routed check passes on the slice: 122 devices match in LVS, and
-Magic and the kit's KLayout deck find no violation. The router leaves no
+signoff's routed check passes on the slice: RUNP_DEVICES devices match in LVS,
+and Magic and the kit's KLayout deck find no violation. The router leaves no
 violation and check_antennas none, though the library's LEF has no antenna
 areas yet (design review, B4). OpenSTA at tt on the committed Liberty, with
-parasitics from global routing, gives 5.08 ns from input a to output y_chain
-through the chain of eight. The Liberty starts each arc at L or H, so the
-chain from rest is slower than this (section 4.4).
+parasitics from global routing, gives 4.69 ns from input a to output y_chain
+through the chain of eight (5.08 ns with the 42-site cell). The Liberty starts
+each arc at L or H, so the chain from rest is slower than this (section 4.4).
 
 8. Runs
 =======
 
-The figures above come from the runs in the following table.
+The figures above come from the runs in the following table. Runs C to N
+were made on the 42-site drawing of aqs_inv_1, runs E to T on the 15-site one.
 
 =====  ==========================================================================
 Run    What was run
@@ -452,4 +565,25 @@ N      .ci/run on a clean clone of commit 3dbc657 with an empty HOME, on two
        run on both configurations (aqs SIGNOFF OPEN with only spec rows open,
        routed passing). Figures from build/block/report.txt, flow.log and
        build/signoff/aqs/report.json.
+E      .venv/bin/python bench/scale.py signoff/aqs.toml aqs_inv_1 --points
+       bench/scale_aqs_inv_1_extracted.toml --extracted --jobs 7 on commit
+       RUNE_COMMIT: eight points drawn, extracted and run through the transfer,
+       balance, wired balance and clock-load benches at both corners; the
+       table is build/scale/scale.csv of the run, not committed.
+P      .ci/run on a clean clone of commit RUNP_COMMIT with an empty HOME, on two
+       cores (taskset -c 0,1), RUNP_TIME s: make test with the block, then
+       signoff run on both configurations (aqs SIGNOFF OPEN with only spec
+       rows of cells not built open). Figures from
+       build/signoff/aqs/spec/*/*/command.log, values.csv, report.json,
+       build/char/*.json and build/block/report.txt and timing.rpt.
+Q      The transfer, balance, wired balance and clock-load benches of commit
+       RUNP_COMMIT on the netlist that signoff extract gives for the 42-site
+       aqs_inv_1 of commit f7b7a43, at both corners.
+S      .venv/bin/python bench/scale.py signoff/aqs.toml aqs_inv_1 --points
+       bench/scale_aqs_inv_1.toml --jobs 5 on commit RUNS_COMMIT: 144 points on
+       the schematic, each through the transfer, balance and wired balance
+       benches at both corners, RUNS_TIME; the table is scale.csv of the run,
+       not committed.
+T      bench/kit_inv.py signoff/aqs.toml aqs_inv_1 at tt_025C_1v80 and
+       ss_025C_1v60 on commit RUNP_COMMIT, with the header of each corner.
 =====  ==========================================================================

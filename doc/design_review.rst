@@ -566,3 +566,159 @@ Each is listed with its failing case.
      - Listed as plan:lef:antenna_areas until the LEF writer gives each
        input its gate area.
      - none yet.
+
+8. Third Round: Cell Scale and the XOR2 Forms
+=============================================
+
+The third round of the architecture review (W1 to W3, Q1 to Q5) found the
+cells far larger than their loads need. Each finding is listed below with
+how this project covers it; the XOR2 findings belong to the cells that
+follow aqs_inv_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - W1
+     - aqs_inv_1 was 42 sites (52.55 um2, 14.0 times
+       sky130_fd_sc_hd__inv_1) and a plain XOR2 at the same scale about 103
+       sites, against 56 sites without taps.
+     - high
+     - A stage generator (layout/stage.py) draws every cell from a short
+       description; aqs_inv_1 is redrawn at its least scale, 15 sites
+       (18.77 um2, 5.0 times sky130_fd_sc_hd__inv_1). The generator refuses
+       a cell past 56 sites.
+     - aqs_inv_1.area_um2 of run P; tests/layout/test_stage.py (56 sites
+       drawn, 57 refused). The aim of 12 sites is listed as
+       plan:miss:aqs_inv_1_sites (finding G3).
+   * - W2
+     - Driven at L and H the clock-load bench cannot take C_P and C_N from
+       a 100 ns ramp; the rails gave the larger spread in the one cell
+       measured.
+     - medium
+     - The bench keeps the rails. The two-ramp method at L and H comes with
+       the first multi-input cell.
+     - plan:bench:clockload_two_ramp.
+   * - W3
+     - Studies on the kit's ngspice model set put the ss margin 26 mV low.
+     - medium
+     - bench/scale.py runs the project's own benches with the
+       configuration's header, which loads libs.tech/combined.
+     - runs S and E; tests/bench/test_configuration.py (the header's
+       model sections).
+   * - Q1
+     - The extracted cell is about 2.2 times slower than the scale study's
+       schematic, so the least scale lies near one half, not a quarter.
+     - high
+     - The own rows wire_rise_aqs_inv_1 and wire_fall_aqs_inv_1 bound the
+       balance bench with 5 fF of wire at 10 ns at both corners. At the
+       least scale the margins and the 0.42 um floor bind first: the rise
+       at ss with the wire is 8.10 ns.
+     - balance_wire_aqs_inv_1 in run P; tests/char/test_figures.py
+       compares the wired bench with the Liberty.
+   * - Q2
+     - The two-high stage of the XOR2 study was 34 um long in its p row.
+     - high
+     - The generator draws networks two high with parallel branches; the
+       XOR2 cells size the stage for area and measure the three forms.
+     - tests/layout/test_stage.py (a complex XOR stage and a NOR2 then
+       AOI21 pair, clean in drc, lvs, lef and abutment); plan:cell:aqs_xor2_1.
+   * - Q3
+     - An XOR3 from the study's stages was 67 to 82 sites before
+       compensation.
+     - high
+     - The XOR2 cells estimate the width of XOR3 from their drawn stages.
+     - plan:cell:aqs_xor3_1.
+   * - Q4
+     - The scale study's fractional multipliers make scale invariance hold
+       by construction; drawn fingers lose margin.
+     - medium
+     - The sweep runs on whole fingers, and a point is accepted only from
+       its extracted cell (G5).
+     - run S on the schematic, run E on extracted cells, run P.
+   * - Q5
+     - Stages sized up to 10 ns put the deepest path at the point where R11
+       lost its data.
+     - high
+     - The clock frequency stays free; the adiabatic bench states it.
+     - plan:bench:adiabatic.
+
+9. Findings of the Least Scale
+==============================
+
+The findings below were made while drawing aqs_inv_1 on the stage generator
+and sizing it at its least scale. Each is listed with its failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - G1
+     - The kit's cells draw npc across their whole width at the gate
+       contact row. A contact whose npc ends 0.135 um inside the cell edge
+       lies 0.135 um from the neighbour's: abutment failed npc.2 in eight
+       places against sky130_fd_sc_hd__dfxtp_1.
+     - medium
+     - Every cell carries one npc band along its gate contact row, from edge
+       to edge, which merges with the kit's.
+     - signoff abutment of aqs_inv_1 (run P) and of both test cells
+       (tests/layout/test_stage.py).
+   * - G2
+     - In a complex XOR stage the p and n gate orders differ (BN A AN B over
+       B A AN BN), so a gate between two others of different nets has no
+       room for a contact, and contacts of one net cannot all be joined on
+       the gate contact row.
+     - medium
+     - The generator stretches the diffusion at shared columns or breaks it
+       to make room for a contact, moves the diodes on, and joins the runs of
+       one net on met2 where the gate contact row is taken.
+     - tests/layout/test_stage.py: both test cells pass drc, lvs, lef and
+       abutment, and join B, BN (complex stage) and A, B (two stages) on met2.
+   * - G3
+     - The least core holds 8 sites, but its clock load changes with its
+       data by 1.6 fF on ACLKP and 2.2 fF on ACLKN at tt. For C_P / C_N to
+       stay within 0.733 to 1.00 in both states, C_P with the output low
+       must reach about 2.75 times the sum of the two changes, some 12 fF,
+       so the capacitors take 7 of the 15 sites.
+     - medium
+     - None within this architecture: the capacitors are sized for a
+       margin of at least 0.016 in the band at both corners. The issue's
+       aim of 12 sites is listed.
+     - clockload_aqs_inv_1 and clock_ratio_max/min_aqs_inv_1 in run P;
+       plan:miss:aqs_inv_1_sites.
+   * - G4
+     - At 15 sites the capacitors of ACLKP hold 67% of their gate area in
+       the pfet and those of ACLKN 59%, where C2 asked for the same split on
+       both clocks (about 60%, near the 65% that held the ring).
+     - low
+     - Both splits lie around the 65% that held the ring, and the sign of
+       the difference is not the one that failed in C2. An equal split
+       costs one more site. The ring is measured with the adiabatic bench.
+     - plan:bench:adiabatic.
+   * - G5
+     - On the schematic a pull-down of 0.42/0.40 gave 5.8% of balance at tt
+       with four D2 fingers; extracted, the same core gave 11.1%, because
+       the drawn DN and Y nodes slow the fall.
+     - medium
+     - The pull-down is 0.42/0.35, which the extracted cell balances to
+       0.86%.
+     - run E (points at L = 0.4 miss the balance bound); balance_aqs_inv_1
+       in run P.
+   * - G6
+     - A via up to met2 on the gate contact row has a met1 landing 0.26 um
+       tall, which leaves 0.095 um to an mcon landing on the next track:
+       within two steps of a DN or inner column no via fits.
+     - low
+     - The generator searches beside the contact for a via and may move
+       its cut 0.045 um off the row, away from the crowded track.
+     - tests/layout/test_stage.py (drc of both test cells).

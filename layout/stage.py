@@ -374,13 +374,14 @@ def misaligned(rows):
     return count
 
 
-def stage_rows(stage, spread):
+def stage_rows(plan, stage, spread):
     """The arrangement of both rows with the fewest breaks, then gates out of line, split nets and steps.
 
-    With a spread the diodes stand apart anyway, so a break before them costs nothing.
+    With a spread the diodes stand apart anyway, so a break before them costs
+    nothing. The plan keeps each choice, as a stage is tried more than once.
     """
     key = (id(stage), bool(spread))
-    if key not in ARRANGEMENTS:
+    if key not in plan.arrangements:
         candidates = {}
         for row in "pn":
             candidates[row] = [(order, lay_row(order), inner, last, split) for order, inner, last, split
@@ -395,13 +396,9 @@ def stage_rows(stage, spread):
                 rank = (broken, misaligned(rows), p_split + n_split, length)
                 if best_rank is None or rank < best_rank:
                     best, best_rank = (p_order, n_order), rank
-        ARRANGEMENTS[key] = best
-    p_order, n_order = ARRANGEMENTS[key]
+        plan.arrangements[key] = best
+    p_order, n_order = plan.arrangements[key]
     return {"p": lay_row(p_order), "n": lay_row(n_order)}
-
-
-# chosen arrangements by stage and spread, as each is tried more than once
-ARRANGEMENTS = {}
 
 
 @dataclass
@@ -538,6 +535,7 @@ class Plan:
         self.vertical_li1 = []
         self.fillers = []
         self.clock_rows = {}
+        self.arrangements = {}
 
     def lists(self):
         lanes = [*self.poly.values(), self.li1]
@@ -789,7 +787,7 @@ def place_stage(plan, stage, after, spread=0, cuts=()):
     in cuts breaks the diffusion before or after the devices on that net in
     either row: both leave room for gate contacts between.
     """
-    rows = stage_rows(stage, spread)
+    rows = stage_rows(plan, stage, spread)
     for row in "pn":
         junctions = set()
         for index, item in enumerate(rows[row][:-1]):

@@ -297,3 +297,13 @@ def test_bench_netlist_without_islands_is_the_given_one(tmp_path):
     environment = benchlib.Environment(directory=tmp_path, header=netlist, netlist=netlist, vdd=1.8,
                                        temp=25, corner="tt_025C_1v80", process="tt")
     assert benchlib.bench_netlist(environment, "c", None) == (netlist, ".subckt c A VNB\n.ends\n")
+
+
+def test_printed_figures_takes_every_number_line():
+    text = "Circuit: deck\nrise_ps = 1136.15\nnote without a value\nrise_ps = 1140\nmargin_mv   = -3.5e1\n"
+    assert benchlib.printed_figures(text) == {"rise_ps": 1140.0, "margin_mv": -35.0}
+
+
+def test_printed_figure_that_is_no_number_fails():
+    with pytest.raises(benchlib.BenchError, match="rise_ps: 'nan' is not a finite number"):
+        benchlib.printed_figures("rise_ps = nan\n")

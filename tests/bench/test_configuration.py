@@ -140,5 +140,7 @@ def test_header_names_the_corner_and_options():
     assert ".option seed=1 gmin=1e-17" in text
     assert ".temp 25" in text and ".param vdd=1.6" in text
     assert "corners/ss.spice" in text
+    # every study and bench loads the kit's combined model set, as signoff does
+    assert all("libs.tech/combined/" in line for line in text.splitlines() if line.startswith(".include"))
     with pytest.raises(ConfigurationError, match="no corner nokit"):
         configuration.corner(config, "nokit")

@@ -38,12 +38,7 @@ def run_bench(script, corner, folder, *options):
                             env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if result.returncode != 0:
         raise AssertionError(f"{script} at {corner.name} failed: {result.stderr.strip()}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = benchlib.FIGURE_LINE.match(line)
-        if match:
-            figures[match.group(1)] = benchlib.parse_number(match.group(2), match.group(1))
-    return figures
+    return benchlib.printed_figures(result.stdout)
 
 
 # balance from rest, balance from the stated levels with and without the

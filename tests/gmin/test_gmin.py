@@ -78,11 +78,7 @@ def run_bench(command, folder, netlist, gmin):
                             stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if result.returncode != 0:
         raise AssertionError(f"'{command}' at gmin {gmin:g} failed: {result.stderr.strip()}")
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = benchlib.FIGURE_LINE.match(line)
-        if match:
-            figures[match.group(1)] = benchlib.parse_number(match.group(2), match.group(1))
+    figures = benchlib.printed_figures(result.stdout)
     if not figures:
         raise AssertionError(f"'{command}' printed no figure")
     return figures

@@ -1,17 +1,15 @@
 #------------------------------------------------------------------------------
-# test_row_setup.py    Row templates, grids and finger splits at their limits
+# test_row_setup.py    Row templates and grids at their limits
 #------------------------------------------------------------------------------
 
 import sys
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "layout"))
 
-import cdc
 import sky130
 
 
@@ -205,64 +203,3 @@ def test_routed_shapes_grow_wires_by_their_extensions_and_label_pins(grids):
     assert found[("li1", "drawing")] == ([[345, 1105], [1375, 1275]], None)
     assert found[("met1", "pin")] == ([[430, 1120], [1290, 1260]], "A")
     assert found[("via", "drawing")] == ([[155, 1115], [305, 1265]], None)
-
-#------------------------------------------------------------------------------
-# Finger splits
-#------------------------------------------------------------------------------
-
-
-@pytest.mark.parametrize("width, most, split", [
-    (8000, 935, (9, 890)),
-    (4000, 655, (7, 570)),
-    (935, 935, (1, 935)),
-    (936, 935, (2, 470)),
-    (844, 655, (2, 420)),
-])
-def test_finger_split(width, most, split):
-    count, finger = cdc.finger_split(width, most, 420)
-    assert (count, finger) == split
-    assert abs(count * finger - width) <= 0.005 * width
-
-
-# 845 nm: two fingers of 420 are 0.59% short and three are under 420 nm
-@pytest.mark.parametrize("width", [845, 415])
-def test_width_without_a_valid_split_fails(width):
-    with pytest.raises(ValueError, match=f"W = {width} nm splits into no equal fingers of 420 to 655 nm within 0.5%"):
-        cdc.finger_split(width, 655, 420)
-
-#------------------------------------------------------------------------------
-# Schematic sizes
-#------------------------------------------------------------------------------
-
-GOOD = """.subckt aqs_inv_1 A ACLKN ACLKP VGND VNB VPB VPWR Y
-XMP  DP A  ACLKP VPB sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15
-XD1  Y  Y  DP    VPB sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15
-XMN  DN A  ACLKN VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2
-.ends
-"""
-MODELS = {"XMP": "pfet_01v8_hvt", "XD1": "pfet_01v8_hvt", "XMN": "nfet_01v8"}
-
-
-def sizes_of(tmp_path, text, models=MODELS):
-    path = tmp_path / "cell.spice"
-    path.write_text(text)
-    return cdc.device_sizes(path, models)
-
-
-def test_device_sizes_in_nm_with_multiplier(tmp_path):
-    assert sizes_of(tmp_path, GOOD) == {"XMP": (8000, 150), "XD1": (4000, 150), "XMN": (840, 150)}
-
-
-@pytest.mark.parametrize("text, message", [
-    (GOOD.replace("XD1  Y  Y  DP    VPB sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15\n", ""), "has no device XD1"),
-    (GOOD.replace("w=8 ", "w=8u "), "cannot read the device sizes: could not convert string to float: '8u'"),
-    (GOOD.replace("w=4 l=0.15", "w=4"), "XD1 gives no l"),
-    (GOOD.replace("XD1  Y  Y  DP    VPB sky130_fd_pr__pfet_01v8_hvt", "XD1  Y  Y  DP    VPB sky130_fd_pr__nfet_01v8"),
-     "XD1 is sky130_fd_pr__nfet_01v8, not sky130_fd_pr__pfet_01v8_hvt"),
-    (GOOD.replace("sky130_fd_pr__pfet_01v8_hvt w=4", "pfet w=4"), "a device line names no sky130_fd_pr model"),
-    (GOOD.replace("w=0.42", "w=-0.42"), "XMN has w = -0.42"),
-    ("* no subcircuit\n", "cannot read the device sizes: .*no .subckt"),
-])
-def test_missing_or_garbled_size_fails(tmp_path, text, message):
-    with pytest.raises(ValueError, match=message):
-        sizes_of(tmp_path, text)

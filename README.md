@@ -32,7 +32,7 @@ CELL.area_um2 of the signoff run named in doc/datasheet.rst.
 
 | Cell            | Function | Sites | Area (um2) | Kit peer                          |
 |-----------------|----------|-------|------------|-----------------------------------|
-| aqs_inv_1       | Y = !A   | 42    | 52.55      | sky130_fd_sc_hd__inv_1 (3.75 um2) |
+| aqs_inv_1       | Y = !A   | 15    | 18.77      | sky130_fd_sc_hd__inv_1 (3.75 um2) |
 | aqs_pd2nw_inv_1 | Y = !A   | 27    | 33.78      | reference cell, pd2nw diodes      |
 
 A library cell has the kit's frame: met1 rails, the row n-well from
@@ -40,9 +40,25 @@ y = 1.305 um to 2.91 um, no taps (the row's sky130_fd_sc_hd__tapvpwrvgnd_1 ties
 VPB and VNB), and ACLKP and ACLKN on vertical met2 tracks. Each cell carries its
 own compensation capacitors from ACLKP and ACLKN to VGND and VPWR, so that the
 clock capacitance ratio C_P / C_N stays within 0.733 to 1.00 in every input
-state.
+state. Each cell is drawn at its least scale: its devices are the fewest whole
+fingers at which its margins, balance and delays hold on the extracted cell
+(doc/datasheet.rst, section 3.5).
 The cells, benches and faults of the specification that are not built yet stand
 in signoff/pending.
+
+## Layout
+
+Every library cell is a short description in layout/CELL.py for the stage
+generator layout/stage.py: its stages, each a pull-up and a pull-down network
+of at most two devices in series with parallel branches, the diodes D1 and D2,
+and the compensation capacitors of each clock. The device sizes come from the
+schematic cells/CELL.spice, each device written as the fingers that the layout
+draws (w per finger, m fingers). The generator places the pfets in the n-well
+row and the nfets below it on the laygo2 templates and grids of
+layout/sky130.py, joins the gates through contacts on one row between the two,
+routes the nets on the hd met1 tracks (and on met2 where that row is taken),
+and refuses a network three devices high, a finger narrower than 0.42 um and
+a cell wider than 56 sites.
 
 ## Stated swing and Liberty
 
@@ -64,7 +80,7 @@ swing and output thresholds shares of VDD, so every delay is taken at the
 middle of the stated swing (0.448 VDD). Output slews are taken on the output's
 own swing. Each arc starts from the operating point with its input at L or H.
 A cell whose input has rested at the deeper level of a held driver is slower
-than its tables, by more than a third along a chain from rest
+than its tables, 1.7 to 2.2 times at the balance reference point
 (doc/datasheet.rst, sections 4.3 and 4.4). The Verilog model
 cells/aqs_inv_1.v takes its delays from the slower corner's tables. The
 reference cell has stated levels of its own in signoff/pd2nw.toml and no
@@ -89,6 +105,14 @@ ngspice 45, Magic, Netgen, KLayout, OpenROAD and Icarus Verilog, the SKY130A kit
 Python 3.11 with venv. Layouts are drawn in Python with laygo2 templates and
 grids written for SKY130 in layout/sky130.py, and written to GDS with the
 klayout module.
+
+bench/scale.py sweeps the device sizes of a cell over a grid of whole fingers
+and runs the transfer, balance and wired balance benches on each point, on the
+schematic or (with --extracted) on each point drawn and extracted in a copy
+of the project, where the clock-load bench joins them. It is a design study,
+not part of `make test`; run it with the Python of .venv:
+
+    .venv/bin/python bench/scale.py signoff/aqs.toml aqs_inv_1 --points bench/scale_aqs_inv_1.toml --jobs 4
 
 ## Block
 
@@ -131,11 +155,11 @@ The repository keeps one folder for each concern.
 | Folder   | Content |
 |----------|---------|
 | cells/   | schematics (written by hand) and Verilog models (generated from Liberty) |
-| layout/  | laygo2 technology set-up, CDC building blocks, one generator per cell, LEF writer |
+| layout/  | laygo2 technology set-up, the stage generator, one description per cell, the reference cell's generator and building blocks, LEF writer |
 | lef/     | committed LEF, written by layout/lefout.py |
 | lib/     | committed Liberty, written by char/liberty.py |
 | char/    | characteriser, table index, Liberty and Verilog writers, driver waveform |
-| bench/   | own ngspice benches, run by signoff as command benches |
+| bench/   | own ngspice benches, run by signoff as command benches; the size sweep and its grids |
 | block/   | slice netlist and constraints, OpenROAD flow, GDS streamer, block report |
 | signoff/ | configurations, locked limits, pending list |
 | tests/   | pytest tests; tests/cases (own inputs), tests/fixtures, tests/faults |
