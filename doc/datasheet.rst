@@ -111,8 +111,10 @@ ACLKN at 0.51 um, each to its columns and the clocks on to their met2 pins.
 
 The cell is 15 sites wide (6.90 um by 2.72 um, 18.77 um2), 5.0 times the
 3.75 um2 of sky130_fd_sc_hd__inv_1 and 2.8 times smaller than the first
-drawing of 42 sites (52.55 um2). The core of the four logic devices takes 8
-sites, the compensation capacitors 7. Figure aqs_inv_1.area_um2 of run P.
+drawing of 42 sites (52.55 um2). The four logic devices span 3.10 um (6.7
+sites) from the left edge, and the compensation capacitors with the
+diffusion break before them the other 3.80 um. Figure aqs_inv_1.area_um2 of
+run P.
 
 3. Measured Figures of aqs_inv_1
 ================================
@@ -253,17 +255,37 @@ No.  XMP          XD2          XMN          Margin (mV)    Balance  Wire at ss (
 ===  ===========  ===========  ===========  =============  =======  ==================
 
 A point is accepted only from its extracted cell (design review, Q4). The
-cores that met every bound at the least widths were drawn, each with the
-capacitors of the chosen cell and with the ACLKN nfet one step shorter, and
+cores around those six were drawn with the capacitors of the chosen cell,
+and again with the ACLKN nfet capacitor one step shorter (1.22 um), and
 extracted in a copy of the project (bench/scale_aqs_inv_1_extracted.toml,
-run E). On the extracted cell the pull-down of 0.42/0.40 misses the balance
-(11.1% and 11.2%), although it met it on the schematic, because the drawn DN
-and Y nodes slow the fall (design review, G5); at 0.42/0.35 the balance is
-0.86%. Five D2 fingers give 63.6 mV at tt instead of 54.6 mV, but one site
-more. The chosen point is the one with the fewest sites, then the least gate
-width: four D2 fingers and the pull-down at 0.35 um, 15 sites. Its figures
-are those of this datasheet (run P), which signoff judges on the extracted
-cell.
+run E). With the shorter capacitor every point's C_P / C_N reaches 1.01 to
+1.04 with the output high, past the band. With the chosen capacitors the
+points are given in the following table (run E).
+
+=========  ===========  ===========  =====  =============  =======  ==================  =============
+XMP        XD2          XMN          Sites  Margin (mV)    Balance  Wire at ss (ns)     C_P / C_N
+                                            tt / ss        at tt    rise / fall         range
+=========  ===========  ===========  =====  =============  =======  ==================  =============
+1 x 0.65   4 x 0.655    0.42 / 0.35  16     57.2 / 55.4    18.7%    9.26 / 5.32         0.746-0.959
+1 x 0.65   4 x 0.655    0.42 / 0.40  16     55.8 / 62.2    6.6%     9.29 / 5.90         0.737-0.955
+1 x 0.65   5 x 0.655    0.42 / 0.35  17     66.2 / 55.2    18.8%    9.33 / 5.46         0.739-0.958
+1 x 0.65   5 x 0.655    0.42 / 0.40  17     64.9 / 62.0    6.6%     9.36 / 6.07         0.730-0.954
+1 x 0.935  4 x 0.655    0.42 / 0.35  15     54.6 / 56.7    0.86%    8.10 / 5.53         0.751-0.975
+1 x 0.935  4 x 0.655    0.42 / 0.40  16     53.2 / 63.3    11.1%    8.11 / 6.10         0.742-0.971
+1 x 0.935  5 x 0.655    0.42 / 0.35  16     63.6 / 56.5    0.74%    8.13 / 5.66         0.745-0.974
+1 x 0.935  5 x 0.655    0.42 / 0.40  17     62.1 / 63.2    11.2%    8.15 / 6.27         0.736-0.970
+=========  ===========  ===========  =====  =============  =======  ==================  =============
+
+The drawn DN and Y nodes slow the fall, so a pull-down that balanced the
+schematic at 0.42/0.40 with the widest pull-up misses the balance extracted,
+and one at 0.35 with the 0.65 um pull-up misses it the other way (design
+review, G5). The least schematic point, number 70, meets every bound
+extracted at 16 sites, because its pull-down of 0.40 um takes one step more
+than one of 0.35 um. The chosen point is the one with the fewest sites, then
+the least gate width: the widest pull-up, four D2 fingers and the pull-down at
+0.35 um, 15 sites. Five D2 fingers give 63.6 mV at tt instead of 54.6 mV, for
+one site more. The chosen cell's figures in this datasheet come from run P,
+where signoff judges them on the extracted cell.
 
 The width of the cell is set by its compensation (design review, G3). Against
 the first drawing of the cell the figures are given in the following table:
@@ -362,7 +384,7 @@ energy per rise and fall (fJ)          15.8              12.1
 inv_1: energy per rise and fall (fJ)   48.1              34.6
 leakage, A low / A high (nW)           1286 / 1271       102 / 67
 inv_1: leakage, A low / A high (nW)    0.0002 / 0.0027   0.0001 / 0.0004
-characterisation run time (s)          RUNP_CHAR_TT      RUNP_CHAR_SS
+characterisation run time (s)          16.5      16.6
 =====================================  ================  ================
 
 ACLKP charges the load only from f(H) to f(L), so a cycle costs C VDD (f(L) -
@@ -510,23 +532,23 @@ for ACLKN. An M2M3_PR via joins the strap to each cell's met2 pin. By hand,
 one strap across the core has 0.125 ohm/sq x 88.13 um / 0.34 um = 32.4 ohm.
 The figures of the slice are given in the following table, from run P.
 
-==========================================  ==========================
-Figure                                      Value
-==========================================  ==========================
-die (um)                                    99.36 x 38.08
-core (um)                                   84.64 x 27.20
-core area (um2)                             2302.21
-cell area, cells and taps (um2)             315.30
-utilisation (%)                             13.70
-aqs_inv_1 in N rows / in FS rows            RUNP_N / RUNP_FS
-greatest distance from a cell to a tap (um) 6.67
-ACLKP wire length, met2 / met3 (um)         31.11 / 881.30
-ACLKN wire length, met2 / met3 (um)         31.79 / 881.30
-ACLKP / ACLKN vias (M2M3_PR)                23 / 23
-OpenROAD flow, 2 cores (s)                  RUNP_FLOW
-==========================================  ==========================
+===========================================  ==========================
+Figure                                       Value
+===========================================  ==========================
+die (um)                                     99.36 x 38.08
+core (um)                                    84.64 x 27.20
+core area (um2)                              2302.21
+cell area, cells and taps (um2)              315.30
+utilisation (%)                              13.70
+aqs_inv_1 in N rows / in FS rows             6 / 7
+greatest distance from a cell to a tap (um)  6.67
+ACLKP wire length, met2 / met3 (um)          31.11 / 881.30
+ACLKN wire length, met2 / met3 (um)          31.79 / 881.30
+ACLKP / ACLKN vias (M2M3_PR)                 23 / 23
+OpenROAD flow, 2 cores (s)                   4.0
+===========================================  ==========================
 
-signoff's routed check passes on the slice: RUNP_DEVICES devices match in LVS,
+signoff's routed check passes on the slice: 122 devices match in LVS,
 and Magic and the kit's KLayout deck find no violation. The router leaves no
 violation and check_antennas none, though the library's LEF has no antenna
 areas yet (design review, B4). OpenSTA at tt on the committed Liberty, with
@@ -549,15 +571,15 @@ C      .ci/run on a clean clone of commit 269dd89 with an empty HOME, before the
 K      .ci/run on a clean clone of commit 1a12bea with an empty HOME, on two
        cores (taskset -c 0,1): make test, then signoff run signoff/aqs.toml
        (SIGNOFF OPEN) and signoff run signoff/pd2nw.toml (SIGNOFF OPEN), 629 s;
-       figures from build/signoff/{aqs,pd2nw}/spec/*/*/command.log, report.json
-       and build/char/*.json. The same run on commit db4d57c gave the same
+       figures from the command logs under build/signoff/{aqs,pd2nw}/spec, report.json
+       and the characteriser results in build/char. The same run on commit db4d57c gave the same
        spec values, balance figures and Liberty, in 579 s.
 L      bench/kit_inv.py signoff/aqs.toml aqs_inv_1 at tt_025C_1v80 and
        ss_025C_1v60 on commit 1a12bea, with the header of each corner
        (tests/bench/test_kit_inv.py runs the same).
 M      An ngspice chain of eight aqs_inv_1, driven by a ninth from an ideal
        100 ps ramp and loaded by a tenth, from rest and with the measured edge
-       100 ns after a first one, against OpenSTA on lib/*.lib of commit 1a12bea
+       100 ns after a first one, against OpenSTA on the Liberty files of commit 1a12bea
        with the first stage's input slew from ngspice. The decks and scripts
        are in the run folder and not committed.
 N      .ci/run on a clean clone of commit 3dbc657 with an empty HOME, on two
@@ -567,23 +589,23 @@ N      .ci/run on a clean clone of commit 3dbc657 with an empty HOME, on two
        build/signoff/aqs/report.json.
 E      .venv/bin/python bench/scale.py signoff/aqs.toml aqs_inv_1 --points
        bench/scale_aqs_inv_1_extracted.toml --extracted --jobs 7 on commit
-       RUNE_COMMIT: eight points drawn, extracted and run through the transfer,
+       86e3b8c: eight points drawn, extracted and run through the transfer,
        balance, wired balance and clock-load benches at both corners; the
-       table is build/scale/scale.csv of the run, not committed.
-P      .ci/run on a clean clone of commit RUNP_COMMIT with an empty HOME, on two
-       cores (taskset -c 0,1), RUNP_TIME s: make test with the block, then
+       table is scale.csv of the run, not committed.
+P      .ci/run on a clean clone of commit 86e3b8c with an empty HOME, on two
+       cores (taskset -c 0,1), 567 s: make test with the block, then
        signoff run on both configurations (aqs SIGNOFF OPEN with only spec
-       rows of cells not built open). Figures from
-       build/signoff/aqs/spec/*/*/command.log, values.csv, report.json,
-       build/char/*.json and build/block/report.txt and timing.rpt.
+       rows of cells not built open). Figures from the command logs under
+       build/signoff/aqs/spec, values.csv, report.json,
+       the characteriser results in build/char, and build/block/report.txt and timing.rpt.
 Q      The transfer, balance, wired balance and clock-load benches of commit
-       RUNP_COMMIT on the netlist that signoff extract gives for the 42-site
+       86e3b8c on the netlist that signoff extract gives for the 42-site
        aqs_inv_1 of commit f7b7a43, at both corners.
 S      .venv/bin/python bench/scale.py signoff/aqs.toml aqs_inv_1 --points
-       bench/scale_aqs_inv_1.toml --jobs 5 on commit RUNS_COMMIT: 144 points on
+       bench/scale_aqs_inv_1.toml --jobs 5 on commit 52eda67: 144 points on
        the schematic, each through the transfer, balance and wired balance
-       benches at both corners, RUNS_TIME; the table is scale.csv of the run,
+       benches at both corners, in 19 minutes; the table is scale.csv of the run,
        not committed.
 T      bench/kit_inv.py signoff/aqs.toml aqs_inv_1 at tt_025C_1v80 and
-       ss_025C_1v60 on commit RUNP_COMMIT, with the header of each corner.
+       ss_025C_1v60 on commit 86e3b8c, with the header of each corner.
 =====  ==========================================================================

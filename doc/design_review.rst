@@ -11,7 +11,7 @@ Design Review
 The findings below come with the architecture, from its first review and its
 planning runs. Each keeps its failing case, its severity, the fix taken (or the
 reason there is none) and the test or run that covers it here. Figures of this
-project come from the runs of the datasheet (section 6 there), named by letter.
+project come from the runs of the datasheet (section 8 there), named by letter.
 A row whose test belongs to a later issue names that issue.
 
 .. list-table::
@@ -416,6 +416,7 @@ the clocks (the ring). The findings are listed below.
        (59% on ACLKP, 60% on ACLKN), near the one split of the review that held
        the ring at 1.95 V (65%). The ring itself is measured with the
        adiabatic bench.
+       At 15 sites the split is 67% on ACLKP and 59% on ACLKN (G4).
      - cells/aqs_inv_1.spice; clockload_aqs_inv_1, run C.
    * - C3
      - The gate oxide of a pfet capacitor on ACLKP sees VPWR less the ACLKP
@@ -685,11 +686,12 @@ and sizing it at its least scale. Each is listed with its failing case.
      - tests/layout/test_stage.py: both test cells pass drc, lvs, lef and
        abutment, and join B, BN (complex stage) and A, B (two stages) on met2.
    * - G3
-     - The least core holds 8 sites, but its clock load changes with its
+     - The least core spans 6.7 sites, but its clock load changes with its
        data by 1.6 fF on ACLKP and 2.2 fF on ACLKN at tt. For C_P / C_N to
        stay within 0.733 to 1.00 in both states, C_P with the output low
        must reach about 2.75 times the sum of the two changes, some 12 fF,
-       so the capacitors take 7 of the 15 sites.
+       so the capacitors, with the break before them, take 3.8 um of the
+       6.9 um.
      - medium
      - None within this architecture: the capacitors are sized for a
        margin of at least 0.016 in the band at both corners. The issue's
@@ -712,8 +714,8 @@ and sizing it at its least scale. Each is listed with its failing case.
      - medium
      - The pull-down is 0.42/0.35, which the extracted cell balances to
        0.86%.
-     - run E (points at L = 0.4 miss the balance bound); balance_aqs_inv_1
-       in run P.
+     - run E (with the widest pull-up the points at L = 0.4 miss the
+       balance, 11.1% and 11.2%); balance_aqs_inv_1 in run P.
    * - G6
      - A via up to met2 on the gate contact row has a met1 landing 0.26 um
        tall, which leaves 0.095 um to an mcon landing on the next track:
