@@ -589,17 +589,17 @@ N      .ci/run on a clean clone of commit 3dbc657 with an empty HOME, on two
        build/signoff/aqs/report.json.
 E      .venv/bin/python bench/scale.py signoff/aqs.toml aqs_inv_1 --points
        bench/scale_aqs_inv_1_extracted.toml --extracted --jobs 7 on commit
-       86e3b8c: eight points drawn, extracted and run through the transfer,
+       c8317ce: eight points drawn, extracted and run through the transfer,
        balance, wired balance and clock-load benches at both corners; the
        table is scale.csv of the run, not committed.
-P      .ci/run on a clean clone of commit 86e3b8c with an empty HOME, on two
+P      .ci/run on a clean clone of commit c8317ce with an empty HOME, on two
        cores (taskset -c 0,1), 567 s: make test with the block, then
        signoff run on both configurations (aqs SIGNOFF OPEN with only spec
        rows of cells not built open). Figures from the command logs under
        build/signoff/aqs/spec, values.csv, report.json,
        the characteriser results in build/char, and build/block/report.txt and timing.rpt.
 Q      The transfer, balance, wired balance and clock-load benches of commit
-       86e3b8c on the netlist that signoff extract gives for the 42-site
+       c8317ce on the netlist that signoff extract gives for the 42-site
        aqs_inv_1 of commit f7b7a43, at both corners.
 S      .venv/bin/python bench/scale.py signoff/aqs.toml aqs_inv_1 --points
        bench/scale_aqs_inv_1.toml --jobs 5 on commit 52eda67: 144 points on
@@ -607,5 +607,5 @@ S      .venv/bin/python bench/scale.py signoff/aqs.toml aqs_inv_1 --points
        benches at both corners, in 19 minutes; the table is scale.csv of the run,
        not committed.
 T      bench/kit_inv.py signoff/aqs.toml aqs_inv_1 at tt_025C_1v80 and
-       ss_025C_1v60 on commit 86e3b8c, with the header of each corner.
+       ss_025C_1v60 on commit c8317ce, with the header of each corner.
 =====  ==========================================================================
