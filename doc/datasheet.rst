@@ -289,7 +289,7 @@ where signoff judges them on the extracted cell.
 
 The width of the cell is set by its compensation (design review, G3). Against
 the first drawing of the cell the figures are given in the following table:
-42 sites from runs K and Q, 15 sites from runs P and T.
+42 sites from runs K and Q, 15 sites from run P.
 
 =========================================  ======================  ======================
 Figure                                     42 sites                15 sites
@@ -589,7 +589,7 @@ N      .ci/run on a clean clone of commit 3dbc657 with an empty HOME, on two
        build/signoff/aqs/report.json.
 E      .venv/bin/python bench/scale.py signoff/aqs.toml aqs_inv_1 --points
        bench/scale_aqs_inv_1_extracted.toml --extracted --jobs 7 on commit
-       c8317ce: eight points drawn, extracted and run through the transfer,
+       c8317ce: sixteen points drawn, extracted and run through the transfer,
        balance, wired balance and clock-load benches at both corners; the
        table is scale.csv of the run, not committed.
 P      .ci/run on a clean clone of commit c8317ce with an empty HOME, on two
