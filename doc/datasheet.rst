@@ -221,7 +221,7 @@ lowest ACLKP trough        -0.249 V          -0.228 V
 With the data, C_P changes by 1.6 fF and C_N by 2.2 fF at tt: the pull-up's
 gate and the DP node load ACLKP while the output is high, the pull-down's
 gate and the DN node load ACLKN while it is low. The capacitors are sized so
-that both ratios keep at least 0.016 from the edges of the band at both
+that both ratios keep at least 0.018 from the edges of the band at both
 corners (own rows clock_ratio_max_aqs_inv_1 and clock_ratio_min_aqs_inv_1).
 These extremes hold for linear capacitors. With MOS capacitors and an ideal
 inductor between the clocks they can reach further (design review, C1); the
@@ -238,9 +238,10 @@ Each point ran the transfer bench, the balance bench and the balance bench
 with 5 fF of wire at both corners (run S). The delays do not bind at this
 scale: with the wire every point rose within 9.95 ns at ss on the schematic.
 The stated margin needs three D1 fingers or more, and the balance a strong
-pull-up against a long pull-down. 17 points meet every bound; 110 miss the balance and 83
-the margin. The six with the least gate width, all with three D1 fingers,
-are given in the following table (run S).
+pull-up against a long pull-down. Of the 144 points 17 meet every bound, 110
+miss the balance and 83 the margin (some miss both). The six with the least
+gate width, all with three D1 fingers, are given in the following table
+(run S).
 
 ===  ===========  ===========  ===========  =============  =======  ==================
 No.  XMP          XD2          XMN          Margin (mV)    Balance  Wire at ss (ns)
@@ -284,8 +285,9 @@ extracted at 16 sites, because its pull-down of 0.40 um takes one step more
 than one of 0.35 um. The chosen point is the one with the fewest sites, then
 the least gate width: the widest pull-up, four D2 fingers and the pull-down at
 0.35 um, 15 sites. Five D2 fingers give 63.6 mV at tt instead of 54.6 mV, for
-one site more. The chosen cell's figures in this datasheet come from run P,
-where signoff judges them on the extracted cell.
+one site more. The point with 0.65 um, five D2 fingers and 0.40 um falls to
+0.730 at ss, out of the band. The chosen cell's figures in this datasheet come
+from run P, where signoff judges them on the extracted cell.
 
 The width of the cell is set by its compensation (design review, G3). Against
 the first drawing of the cell the figures are given in the following table:
@@ -384,7 +386,7 @@ energy per rise and fall (fJ)          15.8              12.1
 inv_1: energy per rise and fall (fJ)   48.1              34.6
 leakage, A low / A high (nW)           1286 / 1271       102 / 67
 inv_1: leakage, A low / A high (nW)    0.0002 / 0.0027   0.0001 / 0.0004
-characterisation run time (s)          16.5      16.6
+characterisation run time (s)          16.5              16.6
 =====================================  ================  ================
 
 ACLKP charges the load only from f(H) to f(L), so a cycle costs C VDD (f(L) -
@@ -392,8 +394,8 @@ f(H)) rather than C VDD^2. In DC mode the static current between the stated
 levels outweighs it: 1.29 uW at tt is 129 fJ over one 100 ns logic step.
 ACLKN sits at 0 V and delivers no energy, so its entries are zero. The Verilog
 model cells/aqs_inv_1.v takes (A => Y) = (3.767, 1.987) ns, the slower
-corner's delays at the first slew and four inputs' load, so that a gate-level simulation is no
-faster than the cell.
+corner's delays at the first slew and the load of four inputs, so that a
+gate-level simulation is no faster than the cell.
 
 4.3 Checks of the figures
 -------------------------
@@ -433,8 +435,9 @@ aqs_inv_1, each loaded by the next, with the first input slew that ngspice
 gave. ngspice ran the same chain from rest and with the measured edge 100 ns
 after a first one, when every node has left its level at rest but not yet
 reached it again. The totals are given in the following table (run M). The
-study was not repeated at 15 sites; the balance bench from rest gives the
-same ratio to the tables at both scales (section 4.3).
+study was not repeated at 15 sites; the balance bench from rest gives about
+the same ratio to the tables at both scales (1.6 to 2.2 times at 42 sites,
+1.7 to 2.2 at 15; section 4.3).
 
 =======================  ==========  ============  ======  ===============  ======
 Corner, chain input      OpenSTA     from rest     error   after one step   error
@@ -445,8 +448,8 @@ ss, rising (ns)          21.55       34.64         -38%    22.58            -5%
 ss, falling (ns)         20.75       34.49         -40%    22.41            -7%
 =======================  ==========  ============  ======  ===============  ======
 
-At rest the nodes sit near the rails (0.02 to 0.04 and 0.90 to 0.94 of VDD at
-tt); one step after a switch they sit at 0.23 and 0.72 of VDD, still beyond
+In that chain the nodes at rest sat near the rails (0.02 to 0.04 and 0.90 to
+0.94 of VDD at tt); one step after a switch they sat at 0.23 and 0.72 of VDD, still beyond
 the stated levels. A timing tool with these tables is therefore optimistic,
 by about a tenth for logic that switches every step and by more than a third
 for a path that has rested. The first stage is the furthest off, because the

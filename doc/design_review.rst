@@ -694,7 +694,7 @@ and sizing it at its least scale. Each is listed with its failing case.
        6.9 um.
      - medium
      - None within this architecture: the capacitors are sized for a
-       margin of at least 0.016 in the band at both corners. The issue's
+       margin of at least 0.018 in the band at both corners. The issue's
        aim of 12 sites is listed.
      - clockload_aqs_inv_1 and clock_ratio_max/min_aqs_inv_1 in run P;
        plan:miss:aqs_inv_1_sites.
