@@ -15,7 +15,7 @@ The specification names the kit's p+/n-well diode sky130_fd_pr__diode_pd2nw_05v5
 for D1 and D2. That junction is also the emitter and base of the kit's vertical
 PNP into the grounded substrate, and with the PNP in place no pd2nw gate switches
 within 10 ns at the slow corner: the pd2nw inverter rises in about 1.2 us at ss
-(doc/datasheet.rst, section 4). The library's cells therefore use
+(doc/datasheet.rst, section 5). The library's cells therefore use
 diode-connected transistors, the other device that the thesis compares (section
 4.1.3.1): D1 is a pfet_01v8_hvt and D2 an nfet_01v8, each with its gate on the
 output. This departure stands as the row plan:spec_diode of signoff/pending
@@ -41,8 +41,8 @@ VPB and VNB), and ACLKP and ACLKN on vertical met2 tracks. Each cell carries its
 own compensation capacitors from ACLKP and ACLKN to VGND and VPWR, so that the
 clock capacitance ratio C_P / C_N stays within 0.733 to 1.00 in every input
 state. Each cell is drawn at its least scale: its devices are the fewest whole
-fingers at which its margins, balance and delays hold on the extracted cell
-(doc/datasheet.rst, section 3.5).
+fingers at which its margins, balance, delays and clock load hold on the
+extracted cell (doc/datasheet.rst, section 3.5).
 The cells, benches and faults of the specification that are not built yet stand
 in signoff/pending.
 
