@@ -32,7 +32,8 @@ configuration, signoff/pd2nw.toml, and is not for use in blocks.
 2.1 Function and pins
 ---------------------
 
-aqs_inv_1 is an inverter, Y = !A. Its pins are listed in the following table.
+aqs_inv_1 is an inverter, Y = !A. Its pins are listed in the following table,
+with the tracks of the LEF that run P builds and checks.
 
 =======  =========  ======  =============================================
 Pin      Direction  Layer   Use
@@ -356,7 +357,7 @@ Each table has three input slews and four loads (design review, R4). The
 loads are one to eight aqs_inv_1 inputs. The slews run from the edge of an
 aqs_inv_1 with one load, on the stated swing (23 ps at tt, 106 to 166 ps at
 ss in run P), to the output slew of one with eight loads, on its own swing
-(0.27 ns at tt, 1.35 ns at ss), each rounded out. The index is listed in the
+(0.27 ns at tt, 1.35 ns at ss in run P), each rounded out. The index is listed in the
 following table.
 
 ===================  ===========================  ===========================

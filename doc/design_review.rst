@@ -667,8 +667,9 @@ and sizing it at its least scale. Each is listed with its failing case.
    * - G1
      - The kit's cells draw npc across their whole width at the gate
        contact row. A contact whose npc ends 0.135 um inside the cell edge
-       lies 0.135 um from the neighbour's: abutment failed npc.2 in eight
-       places against sky130_fd_sc_hd__dfxtp_1.
+       lies 0.135 um from the neighbour's: in a trial drawing of the test
+       cells before the band, abutment failed npc.2 in eight places against
+       sky130_fd_sc_hd__dfxtp_1.
      - medium
      - Every cell carries one npc band along its gate contact row, from edge
        to edge, which merges with the kit's.
@@ -687,7 +688,7 @@ and sizing it at its least scale. Each is listed with its failing case.
        abutment, and join B, BN (complex stage) and A, B (two stages) on met2.
    * - G3
      - The least core spans 6.7 sites, but its clock load changes with its
-       data by 1.6 fF on ACLKP and 2.2 fF on ACLKN at tt. For C_P / C_N to
+       data by 1.6 fF on ACLKP and 2.2 fF on ACLKN at tt (run P). For C_P / C_N to
        stay within 0.733 to 1.00 in both states, C_P with the output low
        must reach about 2.75 times the sum of the two changes, some 12 fF,
        so the capacitors, with the break before them, take 3.8 um of the

@@ -340,7 +340,7 @@ def breaks(order):
 
 
 def row_orders(branches, diode, node):
-    """Every distinct arrangement of a network and its diode, with its diffusion breaks and split inner nets."""
+    """Every distinct arrangement of a network and its diode, laid, with its diffusion breaks and split inner nets."""
     found = {}
     tail = [(diode, node)]
     ends = {CLOCKS[diode.row], node}
@@ -350,12 +350,13 @@ def row_orders(branches, diode, node):
             key = tuple((device.name, first) for device, first in order)
             if key in found:
                 continue
+            laid_row = lay_row(order)
             columns = {}
-            for item in lay_row(order):
+            for item in laid_row:
                 for step, net in item.columns():
                     columns.setdefault(net, set()).add(step)
             split = sum(1 for net, steps in columns.items() if net not in ends and len(steps) > 1)
-            found[key] = (order, breaks(order[:-1]), breaks(order[-2:]), split)
+            found[key] = (order, laid_row, breaks(order[:-1]), breaks(order[-2:]), split)
     return list(found.values())
 
 
@@ -382,10 +383,7 @@ def stage_rows(plan, stage, spread):
     """
     key = (id(stage), bool(spread))
     if key not in plan.arrangements:
-        candidates = {}
-        for row in "pn":
-            candidates[row] = [(order, lay_row(order), inner, last, split) for order, inner, last, split
-                               in row_orders(stage["networks"][row], stage["diodes"][row], stage["nets"][row])]
+        candidates = {row: row_orders(stage["networks"][row], stage["diodes"][row], stage["nets"][row]) for row in "pn"}
         best, best_rank = None, None
         for p_order, p_rows, p_inner, p_last, p_split in candidates["p"]:
             for n_order, n_rows, n_inner, n_last, n_split in candidates["n"]:
