@@ -7,8 +7,11 @@ PYTHON    ?= $(VENV)/bin/python
 PACKAGES   = $(VENV)/installed
 SIGNOFF   ?= signoff
 
-# library cells, and the pd2nw reference cell in its own configuration
-LIBRARY   := aqs_inv_1
+# library cells, and the pd2nw reference cell in its own configuration; the
+# Liberty and the Verilog with delays cover the characterised cells, and the
+# other cells keep their functional models in cells/ until they join
+LIBRARY   := aqs_inv_1 aqs_xor2_1 aqs_xnor2_1
+CHARACTERISED := aqs_inv_1
 REFERENCE := aqs_pd2nw_inv_1
 CONFIGS   := signoff/aqs.toml signoff/pd2nw.toml
 
@@ -20,7 +23,7 @@ GDS       := $(CELLS:%=build/gds/%.gds)
 LEF       := $(CELLS:%=build/lef/%.lef)
 NETLIST   := $(LIBRARY:%=build/extracted/%.spice) $(REFERENCE:%=build/extracted_rs0/%.spice)
 LIB       := $(CORNERS:%=build/lib/aqs_%.lib)
-VERILOG   := $(LIBRARY:%=build/verilog/%.v)
+VERILOG   := $(CHARACTERISED:%=build/verilog/%.v)
 
 # the slice of block/, on the kit's technology LEF, cells and tap
 KIT_HD    := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -74,8 +77,8 @@ build/char/%.done: build/extracted/%.spice $(CHARACTERISER) $(PACKAGES)
 	$(PYTHON) char/characterise.py signoff/aqs.toml --cells $* --out build/char --jobs $(JOBS)
 	touch $@
 
-build/lib/aqs_%.lib: $(LIBRARY:%=build/char/%.done) char/liberty.py $(LIBRARY:%=build/lef/%.lef)
-	$(PYTHON) char/liberty.py $(LIBRARY:%=build/char/%.$*.json) --lef build/lef/{cell}.lef -o $@
+build/lib/aqs_%.lib: $(CHARACTERISED:%=build/char/%.done) char/liberty.py $(CHARACTERISED:%=build/lef/%.lef)
+	$(PYTHON) char/liberty.py $(CHARACTERISED:%=build/char/%.$*.json) --lef build/lef/{cell}.lef -o $@
 
 build/verilog/%.v: $(LIB) char/verilog.py
 	$(PYTHON) char/verilog.py $* $(LIB) --verilog $@

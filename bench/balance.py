@@ -4,9 +4,11 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import benchlib
 import configuration
+import gate
 import transfer
 
 LOAD_STAGES    = 4
@@ -22,6 +24,11 @@ WIRE_MAX_F     = 1e-12
 # microsecond, so a long window keeps a fine step.
 MAX_STEP_S     = (20e-12, 0.5e-9)
 STEPS_IN_WINDOW = 2000
+
+# Arcs of a cell of more than one input pass two stages at most, each within
+# 10 ns at ss with the wire, so their window is longer.
+ARC_WINDOW_S   = 60e-9
+DRIVER_CELL    = "aqs_inv_1"
 
 # time, then the columns of WAVES in this order
 WAVES = ["v(in_rise)", "v(out_rise)", "v(in_fall)", "v(out_fall)", "i(VACLKP_DUT)", "i(VSENSE)"]
@@ -240,10 +247,191 @@ def figures(vin, vout, wave_rows, vdd, stated=None):
 
 
 #------------------------------------------------------------------------------
+# Cells of more than one input
+#------------------------------------------------------------------------------
+
+def arc_copy(cell, ports, function, arc, edge, wire, stage_nets):
+    """One arc and output edge: the pin under test and each side pin driven by aqs_inv_1, four loads.
+
+    Every driver's input starts at a rail, so the DUT's inputs start from
+    rest. Returns the lines and the probed nets: input, output, then the
+    cell's stage nets.
+    """
+    tag = f"{arc.name}_{edge}"
+    input_edge = arc.output_rises_with() if edge == "rise" else ("fall" if arc.output_rises_with() == "rise" else "rise")
+    ramp_end = EDGE_START_S + EDGE_RAMP_S
+    start, end = ("{vdd}", "0") if input_edge == "rise" else ("0", "{vdd}")
+    bias = transfer.BIAS
+    driver_ports = DRIVER_PORTS
+    lines = [f"* {tag}",
+             f"VSRC_{tag} src_{tag} 0 pwl(0 {start} {EDGE_START_S:.6g} {start} {ramp_end:.6g} {end})",
+             benchlib.instance(f"DRV_{tag}", DRIVER_CELL, driver_ports,
+                               {**bias, "A": f"src_{tag}", "Y": f"in_{tag}"})]
+    dut = {**bias, arc.pin: f"in_{tag}", function.output: f"out_{tag}"}
+    for pin, level in arc.side:
+        net = f"side_{pin.lower()}_{tag}"
+        lines.append(benchlib.instance(f"SIDE_{pin}_{tag}", DRIVER_CELL, driver_ports,
+                                       {**bias, "A": "0" if level else "vpwr", "Y": net}))
+        dut[pin] = net
+    lines.append(benchlib.instance(f"DUT_{tag}", cell, ports, dut))
+    for stage in range(1, LOAD_STAGES + 1):
+        lines.append(benchlib.instance(f"LOAD{stage}_{tag}", DRIVER_CELL, driver_ports,
+                                       {**bias, "A": f"out_{tag}", "Y": f"load{stage}_{tag}"}))
+    if wire is not None:
+        lines.append(f"CWIRE_{tag} out_{tag} 0 {wire:.6g}")
+    probes = [f"v(in_{tag})", f"v(out_{tag})"] + [f"v(xdut_{tag}.{net})" for net in stage_nets]
+    return lines, probes, input_edge
+
+
+# the driver's ports, as the netlist of aqs_inv_1 gives them
+DRIVER_PORTS = ["A", "ACLKN", "ACLKP", "VGND", "VNB", "VPB", "VPWR", "Y"]
+
+
+def build_arc_deck(cell, ports, function, environment, netlists, window=ARC_WINDOW_S, waves="waves.txt",
+                   wire=None, stage_nets=()):
+    """Every arc of cell, both output edges, in one transient; returns the deck and [(arc, edge, input edge, columns)]."""
+    if not window > 10 * (EDGE_START_S + EDGE_RAMP_S):
+        raise benchlib.BenchError(f"window of {window:g} s is too short for an edge at {EDGE_START_S:g} s")
+    if wire is not None and not (wire > 0 and wire < WIRE_MAX_F):
+        raise benchlib.BenchError(f"a wire of {wire:g} F is not a capacitance in farads between 0 and {WIRE_MAX_F:g}")
+    step = min(max(window / STEPS_IN_WINDOW, MAX_STEP_S[0]), MAX_STEP_S[1])
+    lines = [f"* balance_{cell} {environment.corner}",
+             f".include {environment.header}",
+             *[f".include {netlist}" for netlist in netlists],
+             "",
+             *transfer.DC_BIAS,
+             ""]
+    probes, copies = [], []
+    for arc in gate.arcs(function):
+        for edge in ("rise", "fall"):
+            copy, copy_probes, input_edge = arc_copy(cell, ports, function, arc, edge, wire, stage_nets)
+            lines += copy + [""]
+            copies.append((arc, edge, input_edge, list(range(1 + len(probes), 1 + len(probes) + len(copy_probes)))))
+            probes += copy_probes
+    lines += [benchlib.control_block(
+                  "set wr_singlescale",
+                  f"stop after {POINT_BUDGET}",
+                  f"tran {step:.6g} {window:.6g} 0 {step:.6g}",
+                  f"wrdata {waves} " + " ".join(probes),
+                  "let sim_end = time[length(time) - 1]",
+                  "print sim_end"),
+              ".end"]
+    return "\n".join(lines) + "\n", copies, 1 + len(probes)
+
+
+def stages_passed(times, nets, middle):
+    """1 and one more for each stage net that passes the middle of the stated swing after the input edge."""
+    passed = 1
+    for values in nets:
+        start = next(value for time, value in zip(times, values) if time >= EDGE_START_S)
+        direction = "rise" if start < middle else "fall"
+        sign = 1.0 if direction == "rise" else -1.0
+        if any(sign * (value - middle) >= 0 for time, value in zip(times, values) if time >= EDGE_START_S):
+            passed += 1
+    return passed
+
+
+def worst_arc(values):
+    """Name of the largest value of {arc: value}; the first wins a tie."""
+    if not values:
+        raise benchlib.BenchError("no arc was measured")
+    chosen = None
+    for name, value in values.items():
+        if chosen is None or value > values[chosen]:
+            chosen = name
+    return chosen
+
+
+def arc_figures(copies, wave_rows, input_levels, output_levels):
+    """Delay of each arc and edge at the middle of the stated swings, the mismatch of each arc and the worst."""
+    columns = list(zip(*wave_rows))
+    times = list(columns[0])
+    middle_in = (input_levels.low + input_levels.high) / 2
+    middle_out = (output_levels.low + output_levels.high) / 2
+
+    delays, stages = {}, {}
+    for arc, edge, input_edge, indices in copies:
+        what = f"arc {arc.name}"
+        start = crossing(times, columns[indices[0]], middle_in, input_edge, EDGE_START_S, f"{what}: the input")
+        stop = crossing(times, columns[indices[1]], middle_out, edge, EDGE_START_S, f"{what}: the {edge} output")
+        delays[(arc.name, edge)] = stop - start
+        stages[(arc.name, edge)] = stages_passed(times, [columns[index] for index in indices[2:]], middle_out)
+
+    names = list(dict.fromkeys(name for name, _ in delays))
+    if not names:
+        raise benchlib.BenchError("no arc to measure")
+    for name in names:
+        for edge in ("rise", "fall"):
+            if (name, edge) not in delays:
+                raise benchlib.BenchError(f"arc {name} has no {edge} edge")
+    values = {}
+    for name in names:
+        for edge in ("rise", "fall"):
+            values[f"{name}_{edge}_ps"] = delays[(name, edge)] * 1e12
+            values[f"{name}_{edge}_stages"] = stages[(name, edge)]
+    positive = all(delay > 0 for delay in delays.values())
+    values["rise_ps"] = max(delays[(name, "rise")] for name in names) * 1e12
+    values["fall_ps"] = max(delays[(name, "fall")] for name in names) * 1e12
+    values["per_stage_ps"] = max(delays[key] / stages[key] for key in delays) * 1e12
+    values["middle_v"] = middle_out
+    values["stated"] = 1.0
+    values["arcs"] = len(names)
+    values["delays_positive"] = 1.0 if positive else 0.0
+    if positive:
+        mismatches = {name: mismatch_pct(delays[(name, "rise")], delays[(name, "fall")]) for name in names}
+        for name, value in mismatches.items():
+            values[f"{name}_mismatch_pct"] = value
+        chosen = worst_arc(mismatches)
+        values["mismatch_pct"] = mismatches[chosen]
+        values["worst_arc"] = names.index(chosen) + 1
+    else:
+        print("no mismatch: a delay is not positive", file=sys.stderr)
+    return values
+
+
+def run_arcs(cell, function, driver, window, stated_config, wire, stage_nets):
+    environment = benchlib.environment()
+    if not driver:
+        raise benchlib.BenchError(f"{cell} has {len(function.inputs)} inputs, so the bench needs --driver, "
+                                  f"the netlist of {DRIVER_CELL}")
+    if not stated_config:
+        raise benchlib.BenchError(f"{cell} has {len(function.inputs)} inputs, so the bench needs --stated")
+    driver = Path(driver)
+    if not driver.is_file():
+        raise benchlib.BenchError(f"no driver netlist {driver}")
+    text = environment.netlist.read_text()
+    ports = benchlib.subckt_ports(text, cell)
+    if benchlib.subckt_ports(driver.read_text(), DRIVER_CELL) != DRIVER_PORTS:
+        raise benchlib.BenchError(f"{driver}: the ports of {DRIVER_CELL} are not {' '.join(DRIVER_PORTS)}")
+
+    config = configuration.read(stated_config)
+    input_levels = {pin: configuration.levels(config, cell, pin, environment.vdd) for pin in function.inputs}
+    if len(set(input_levels.values())) != 1:
+        raise benchlib.BenchError(f"the inputs of {cell} have different stated levels")
+    output_levels = configuration.levels(config, cell, function.output, environment.vdd)
+
+    name = f"balance_{cell}"
+    waves = environment.directory / f"{name}.waves.txt"
+    waves.unlink(missing_ok=True)
+    deck, copies, columns = build_arc_deck(cell, ports, function, environment, [environment.netlist, driver.resolve()],
+                                           window, waves.name, wire, stage_nets)
+    output = benchlib.run_deck(deck, name, environment.directory)
+    benchlib.check_reached(output, "sim_end", window, name)
+    wave_rows = benchlib.read_columns(waves, columns)
+    benchlib.print_figures(arc_figures(copies, wave_rows, input_levels[function.inputs[0]], output_levels))
+
+
+#------------------------------------------------------------------------------
 # Bench
 #------------------------------------------------------------------------------
 
-def run(cell, pnp, window, islands, stated_config, from_stated=False, wire=None):
+def run(cell, pnp, window, islands, stated_config, from_stated=False, wire=None, driver=None, stage_nets=()):
+    function = gate.read_function(cell)
+    if len(function.inputs) > 1:
+        if pnp or islands or from_stated:
+            raise benchlib.BenchError(f"{cell}: --pnp, --islands and --from-stated take a cell of one input")
+        return run_arcs(cell, function, driver, window or ARC_WINDOW_S, stated_config, wire, stage_nets)
+    window = window or WINDOW_S
     environment = benchlib.environment()
     netlist, text = benchlib.bench_netlist(environment, cell, islands)
     ports = benchlib.subckt_ports(text, cell)
@@ -287,8 +475,9 @@ def main(arguments=None):
     parser.add_argument("cell")
     parser.add_argument("--pnp", action="store_true",
                         help="edges with the kit PNP in place of every pd2nw junction")
-    parser.add_argument("--window", type=float, default=WINDOW_S,
-                        help=f"transient window in seconds (default {WINDOW_S:g})")
+    parser.add_argument("--window", type=float,
+                        help=f"transient window in seconds (default {WINDOW_S:g}, {ARC_WINDOW_S:g} for "
+                             "a cell of more than one input)")
     parser.add_argument("--islands", metavar="GDS",
                         help="add a junction to VNB for each n-well island drawn in GDS")
     parser.add_argument("--stated", metavar="CONFIG",
@@ -297,9 +486,15 @@ def main(arguments=None):
                         help="start the input under test at the stated levels, as the Liberty arcs do")
     parser.add_argument("--wire", type=float, metavar="FARADS",
                         help="add this wire capacitance on each output under test, beside the loads")
+    parser.add_argument("--driver", metavar="NETLIST",
+                        help=f"netlist of {DRIVER_CELL}, the driver and load of a cell of more than one input")
+    parser.add_argument("--stage-nets", default="", metavar="NETS",
+                        help="comma-separated inner stage outputs of the cell, to count the stages of each arc")
     options = parser.parse_args(arguments)
+    nets = [net for net in options.stage_nets.split(",") if net]
     return benchlib.command("balance", lambda: run(options.cell, options.pnp, options.window, options.islands,
-                                                     options.stated, options.from_stated, options.wire))
+                                                     options.stated, options.from_stated, options.wire,
+                                                     options.driver, nets))
 
 
 if __name__ == "__main__":

@@ -9,6 +9,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import benchlib
+import configuration
+import gate
 
 # Both clocks swing together in antiphase, as the generator drives them, and C
 # is the charge each clock moves over its full swing. The generator's extremes
@@ -23,6 +25,10 @@ LIMIT_ROWS  = {"max": "adiabatic.aclk_max_v", "min": "adiabatic.aclk_min_v"}
 
 # Output state and the input level that sets it
 STATES = (("out_high", "0"), ("out_low", "vdd"))
+
+# Ramps of the two-ramp method, and the load of a cell of more than one input
+TWO_RAMPS_S = (100e-9, 400e-9)
+DRIVER_CELL = "aqs_inv_1"
 
 
 @dataclass(frozen=True)
@@ -106,11 +112,11 @@ def capacitance(charge, swing, what):
     return charge / swing
 
 
-def times():
+def times(ramp=RAMP_S):
     fall_start = HOLD_S
-    fall_end   = fall_start + RAMP_S
+    fall_end   = fall_start + ramp
     rise_start = fall_end + HOLD_S
-    rise_end   = rise_start + RAMP_S
+    rise_end   = rise_start + ramp
     return fall_start, fall_end, rise_start, rise_end, rise_end + HOLD_S
 
 
@@ -118,8 +124,8 @@ def measure_names(tag):
     return [f"qp_down_{tag}", f"qn_up_{tag}", f"qp_up_{tag}", f"qn_down_{tag}", f"y_{tag}"]
 
 
-def read_load(output, tag, vdd, high_output):
-    """Capacitances of one state from the log, in farads, with the return swing as a check."""
+def read_charges(output, tag, vdd, high_output):
+    """The four clock charges of one state from the log, each positive as the clock moves it."""
     charges = benchlib.parse_figures(output, measure_names(tag))
     output_level = charges[f"y_{tag}"]
     if (output_level > vdd / 2) != high_output:
@@ -128,37 +134,95 @@ def read_load(output, tag, vdd, high_output):
 
     # ngspice counts source current positive into the + node, so ACLKP takes
     # charge in on its way down and ACLKN gives it out on its way up.
-    cp        = capacitance(charges[f"qp_down_{tag}"], vdd, f"{tag} ACLKP falling")
-    cn        = capacitance(-charges[f"qn_up_{tag}"], vdd, f"{tag} ACLKN rising")
-    cp_return = capacitance(-charges[f"qp_up_{tag}"], vdd, f"{tag} ACLKP rising")
-    cn_return = capacitance(charges[f"qn_down_{tag}"], vdd, f"{tag} ACLKN falling")
+    return (charges[f"qp_down_{tag}"], -charges[f"qn_up_{tag}"],
+            -charges[f"qp_up_{tag}"], charges[f"qn_down_{tag}"])
+
+
+def capacitances(charges, vdd, tag):
+    """C_P and C_N from the falling ACLKP and rising ACLKN, with the return swings as a check."""
+    qp_down, qn_up, qp_up, qn_down = charges
+    cp        = capacitance(qp_down, vdd, f"{tag} ACLKP falling")
+    cn        = capacitance(qn_up, vdd, f"{tag} ACLKN rising")
+    cp_return = capacitance(qp_up, vdd, f"{tag} ACLKP rising")
+    cn_return = capacitance(qn_down, vdd, f"{tag} ACLKN falling")
     mismatch = max(abs(cp_return - cp) / cp, abs(cn_return - cn) / cn)
     return cp, cn, mismatch
+
+
+def read_load(output, tag, vdd, high_output):
+    """Capacitances of one state from the log, in farads, with the return swing as a check."""
+    return capacitances(read_charges(output, tag, vdd, high_output), vdd, tag)
+
+
+def two_ramp(short, long, ramps):
+    """The part of each charge that does not grow with the ramp time.
+
+    With the inputs between the rails the cell conducts from ACLKP to ACLKN,
+    and that charge grows in proportion to the ramp; the capacitive part is
+    the charge extrapolated to a ramp of no length (design review, W2).
+    """
+    first, second = ramps
+    if not 0 < first < second:
+        raise benchlib.BenchError(f"ramps of {first:g} s and {second:g} s are not two rising lengths")
+    return tuple((one * second - other * first) / (second - first) for one, other in zip(short, long))
 
 
 #------------------------------------------------------------------------------
 # Deck
 #------------------------------------------------------------------------------
 
-def copy_lines(cell, ports, tag, level):
-    fall_start, fall_end, rise_start, rise_end, _ = times()
+@dataclass(frozen=True)
+class State:
+    tag:         str
+    levels:      dict
+    output_high: bool
+
+
+def inverter_states():
+    return [State(tag, {"A": level}, tag == "out_high") for tag, level in STATES]
+
+
+def function_states(function, low="0", high="vdd"):
+    """Every input state of a cell's function, with each level as a deck expression."""
+    found = []
+    for state in gate.states(function):
+        levels = {pin: high if level else low for pin, level in state.items()}
+        found.append(State(gate.state_name(state), levels, function.value(state) == 1))
+    return found
+
+
+@dataclass(frozen=True)
+class LoadCell:
+    cell:   str
+    ports:  tuple
+    input:  str
+    output: str
+
+
+def copy_lines(cell, ports, state, load, ramp=RAMP_S, output="Y"):
+    fall_start, fall_end, rise_start, rise_end, _ = times(ramp)
+    tag = state.tag
     aclkp = (f"pwl(0 {{vdd}} {fall_start:.6g} {{vdd}} {fall_end:.6g} 0 "
              f"{rise_start:.6g} 0 {rise_end:.6g} {{vdd}})")
     aclkn = (f"pwl(0 0 {fall_start:.6g} 0 {fall_end:.6g} {{vdd}} "
              f"{rise_start:.6g} {{vdd}} {rise_end:.6g} 0)")
     supplies = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vnb"}
-    dut  = {**supplies, "A": f"a_{tag}", "Y": f"y_{tag}", "ACLKP": f"aclkp_{tag}", "ACLKN": f"aclkn_{tag}"}
-    load = {**supplies, "A": f"y_{tag}", "Y": f"next_{tag}", "ACLKP": "aclkp_load", "ACLKN": "aclkn_load"}
-    return [f"* {tag}",
-            f"VACLKP_{tag} aclkp_{tag} 0 {aclkp}",
-            f"VACLKN_{tag} aclkn_{tag} 0 {aclkn}",
-            f"VA_{tag}     a_{tag}     0 {{{level}}}",
-            benchlib.instance(f"DUT_{tag}", cell, ports, dut),
-            benchlib.instance(f"LOAD_{tag}", cell, ports, load)]
+    dut  = {**supplies, output: f"y_{tag}", "ACLKP": f"aclkp_{tag}", "ACLKN": f"aclkn_{tag}"}
+    lines = [f"* {tag}",
+             f"VACLKP_{tag} aclkp_{tag} 0 {aclkp}",
+             f"VACLKN_{tag} aclkn_{tag} 0 {aclkn}"]
+    for pin, level in state.levels.items():
+        net = f"{pin.lower()}_{tag}"
+        lines.append(f"V{pin}_{tag}     {net}     0 {{{level}}}")
+        dut[pin] = net
+    nets = {**supplies, load.input: f"y_{tag}", load.output: f"next_{tag}",
+            "ACLKP": "aclkp_load", "ACLKN": "aclkn_load"}
+    return lines + [benchlib.instance(f"DUT_{tag}", cell, ports, dut),
+                    benchlib.instance(f"LOAD_{tag}", load.cell, list(load.ports), nets)]
 
 
-def measures(tag):
-    fall_start, fall_end, rise_start, rise_end, _ = times()
+def measures(tag, ramp=RAMP_S):
+    fall_start, fall_end, rise_start, rise_end, _ = times(ramp)
     return [f"meas tran qp_down_{tag} integ i(VACLKP_{tag}) from={fall_start:.6g} to={fall_end:.6g}",
             f"meas tran qn_up_{tag}   integ i(VACLKN_{tag}) from={fall_start:.6g} to={fall_end:.6g}",
             f"meas tran qp_up_{tag}   integ i(VACLKP_{tag}) from={rise_start:.6g} to={rise_end:.6g}",
@@ -166,11 +230,20 @@ def measures(tag):
             f"meas tran y_{tag}       find v(y_{tag}) at={fall_start:.6g}"]
 
 
-def build_deck(cell, ports, header, netlist, corner):
-    stop = times()[-1]
+def build_deck(cell, ports, header, netlist, corner, states=None, load=None, ramp=RAMP_S, output="Y",
+               netlists=()):
+    """Each state on clocks of its own, the output on one load cell in DC mode.
+
+    By default the cell is an inverter in both of its states, loaded by a
+    copy of itself.
+    """
+    states = inverter_states() if states is None else states
+    load = LoadCell(cell, tuple(ports), "A", "Y") if load is None else load
+    stop = times(ramp)[-1]
     lines = [f"* clockload_{cell} {corner}",
              f".include {header}",
              f".include {netlist}",
+             *[f".include {other}" for other in netlists],
              "",
              "* supplies and the load's clocks in DC mode",
              "VVPWR      vpwr       0 {vdd}",
@@ -179,14 +252,14 @@ def build_deck(cell, ports, header, netlist, corner):
              "VACLKP_LD  aclkp_load 0 {vdd}",
              "VACLKN_LD  aclkn_load 0 0",
              ""]
-    for tag, level in STATES:
-        lines += copy_lines(cell, ports, tag, level) + [""]
+    for state in states:
+        lines += copy_lines(cell, ports, state, load, ramp, output) + [""]
     commands = [f"stop after {POINT_BUDGET}",
                 f"tran {MAX_STEP_S:.6g} {stop:.6g} 0 {MAX_STEP_S:.6g}",
                 "let sim_end = time[length(time) - 1]",
                 "print sim_end"]
-    for tag, _ in STATES:
-        commands += measures(tag)
+    for state in states:
+        commands += measures(state.tag, ramp)
     lines += [benchlib.control_block(*commands), ".end"]
     return "\n".join(lines) + "\n"
 
@@ -195,20 +268,48 @@ def build_deck(cell, ports, header, netlist, corner):
 # Bench
 #------------------------------------------------------------------------------
 
-def measure(cell, environment, islands=None):
+def measure(cell, environment, islands=None, driver=None, stated=None):
+    """Loads of every state; a cell of more than one input is loaded by the driver netlist's aqs_inv_1.
+
+    With stated levels the inputs sit at L and H instead of the rails, and
+    each charge is taken by the two-ramp method.
+    """
     netlist, text = benchlib.bench_netlist(environment, cell, islands)
     ports = benchlib.subckt_ports(text, cell)
-    deck = build_deck(cell, ports, environment.header, netlist, environment.corner)
+    function = gate.read_function(cell)
+    states, load, netlists, output = None, None, (), "Y"
+    if len(function.inputs) > 1 or stated:
+        output = function.output
+        if len(function.inputs) > 1:
+            if not driver or not Path(driver).is_file():
+                raise benchlib.BenchError(f"{cell} needs --driver, the netlist of {DRIVER_CELL}, for its load")
+            driver_ports = benchlib.subckt_ports(Path(driver).read_text(), DRIVER_CELL)
+            load, netlists = LoadCell(DRIVER_CELL, tuple(driver_ports), "A", "Y"), (Path(driver).resolve(),)
+        low, high = ("0", "vdd") if stated is None else (f"{stated.low:.6g}", f"{stated.high:.6g}")
+        states = function_states(function, low, high)
     name = f"clockload_{cell}"
-    output = benchlib.run_deck(deck, name, environment.directory)
-    benchlib.check_reached(output, "sim_end", times()[-1], name)
+
+    def charges(ramp, run_name):
+        deck = build_deck(cell, ports, environment.header, netlist, environment.corner, states, load, ramp,
+                          output, netlists)
+        log = benchlib.run_deck(deck, run_name, environment.directory)
+        benchlib.check_reached(log, "sim_end", times(ramp)[-1], run_name)
+        return log
+
+    chosen = states or inverter_states()
+    if stated is None:
+        logs = [charges(RAMP_S, name)]
+    else:
+        logs = [charges(ramp, f"{name}_{ramp * 1e9:g}ns") for ramp in TWO_RAMPS_S]
 
     loads = []
     mismatch = 0.0
-    for tag, level in STATES:
-        cp, cn, state_mismatch = read_load(output, tag, environment.vdd, level == "0")
+    for state in chosen:
+        read = [read_charges(log, state.tag, environment.vdd, state.output_high) for log in logs]
+        state_charges = read[0] if len(read) == 1 else two_ramp(read[0], read[1], TWO_RAMPS_S)
+        cp, cn, state_mismatch = capacitances(state_charges, environment.vdd, state.tag)
         peak, trough = clock_extremes(environment.vdd, cp, cn)
-        loads.append(Load(tag, cp, cn, peak, trough))
+        loads.append(Load(state.tag, cp, cn, peak, trough))
         mismatch = max(mismatch, state_mismatch)
     return loads, mismatch
 
@@ -225,11 +326,16 @@ def figures(loads, limits, mismatch):
     values["cp_ff"]               = chosen.cp * 1e15
     values["cn_ff"]               = chosen.cn * 1e15
     values["ratio"]               = chosen.ratio
-    values["worst_out_high"]      = 1.0 if chosen.state == "out_high" else 0.0
+    if chosen.state in ("out_high", "out_low"):
+        values["worst_out_high"]  = 1.0 if chosen.state == "out_high" else 0.0
+    else:
+        values["worst_state"]     = [load.state for load in loads].index(chosen.state) + 1
     values["aclkn_peak_v"]        = max(load.peak for load in loads)
     values["aclkp_trough_v"]      = min(load.trough for load in loads)
     values["ratio_max"]           = max(load.ratio for load in loads)
     values["ratio_min"]           = min(load.ratio for load in loads)
+    values["cp_spread_ff"]        = (max(load.cp for load in loads) - min(load.cp for load in loads)) * 1e15
+    values["cn_spread_ff"]        = (max(load.cn for load in loads) - min(load.cn for load in loads)) * 1e15
     values["return_mismatch_pct"] = 100.0 * mismatch
     return values
 
@@ -239,11 +345,21 @@ def main(arguments=None):
     parser.add_argument("cell")
     parser.add_argument("--islands", metavar="GDS",
                         help="add a junction to VNB for each n-well island drawn in GDS")
+    parser.add_argument("--driver", metavar="NETLIST",
+                        help=f"netlist of {DRIVER_CELL}, the load of a cell of more than one input")
+    parser.add_argument("--stated", metavar="CONFIG",
+                        help="hold the inputs at the stated L and H of CONFIG and take the two-ramp charges")
     options = parser.parse_args(arguments)
 
     def run():
         limits = read_limits()
-        loads, mismatch = measure(options.cell, benchlib.environment(), options.islands)
+        environment = benchlib.environment()
+        stated = None
+        if options.stated:
+            function = gate.read_function(options.cell)
+            config = configuration.read(options.stated)
+            stated = configuration.levels(config, options.cell, function.inputs[0], environment.vdd)
+        loads, mismatch = measure(options.cell, environment, options.islands, options.driver, stated)
         benchlib.print_figures(figures(loads, limits, mismatch))
 
     return benchlib.command("clockload", run)

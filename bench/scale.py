@@ -16,6 +16,7 @@ from pathlib import Path
 
 import benchlib
 import configuration
+import gate
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -47,8 +48,28 @@ BOUNDS = [
     ("clockload", "ratio_min",        ("min", 0.733),   None),
 ]
 
+# Cells of more than one input: the arcs' DC curves without the chains, each
+# arc within 10 ns per stage that it passes, and balance judged apart, because
+# a form is sized on margin and delay and its balance is then reported.
+ARC_RUNS = {
+    "transfer":  ("transfer", ["--stated", "--curves-only"], True),
+    "balance":   ("balance", ["--stated", "--driver"], True, ("tt_025C_1v80",)),
+    "wire":      ("balance", ["--stated", "--driver", "--wire", f"{WIRE_F:g}"], True),
+    "clockload": ("clockload", ["--driver"], False),
+}
+
+ARC_BOUNDS = [
+    ("transfer",  "stated_margin_mv", ("min", 50.0),    None),
+    ("balance",   "mismatch_pct",     ("max", 10.0),    ("tt_025C_1v80",)),
+    ("balance",   "per_stage_ps",     ("max", 10000.0), ("tt_025C_1v80",)),
+    ("wire",      "per_stage_ps",     ("max", 10000.0), None),
+    ("clockload", "ratio_max",        ("max", 1.0),     None),
+    ("clockload", "ratio_min",        ("min", 0.733),   None),
+]
+BALANCE_BOUND = ("balance", "mismatch_pct")
+
 # the parts of the project that a layout and its extraction need
-PROJECT = ["signoff", "layout"]
+PROJECT = ["signoff", "layout", "cells"]
 
 
 class ScaleError(ValueError):
@@ -100,7 +121,16 @@ def read_points(path):
         if not listed:
             raise ScaleError(f"{path}: {name} lists no size")
         choices.append([parse_size(text, f"{path}: {name}") for text in listed])
-    return [dict(zip(names, sizes)) for sizes in itertools.product(*choices)]
+    points = []
+    for sizes in itertools.product(*choices):
+        point = {}
+        for name, size in zip(names, sizes):
+            for device in name.split():
+                if device in point:
+                    raise ScaleError(f"{path}: {device} is listed twice")
+                point[device] = size
+        points.append(point)
+    return points
 
 
 def resize(text, sizes):
@@ -129,10 +159,10 @@ def scale(sizes):
 # Judgement
 #------------------------------------------------------------------------------
 
-def misses(figures, corners, runs):
+def misses(figures, corners, runs, bounds=None):
     """Each bound of the runs made that a point's figures break, as text; figures[(run, corner)] = {name: value}."""
     found = []
-    for run, name, (sense, bound), only in BOUNDS:
+    for run, name, (sense, bound), only in BOUNDS if bounds is None else bounds:
         if run not in runs:
             continue
         for corner in only or corners:
@@ -146,11 +176,14 @@ def misses(figures, corners, runs):
     return found
 
 
-def least(results):
-    """The passing point of fewest sites, then least gate width; results are (sizes, sites, misses), the first wins a tie."""
+def least(results, ignored=()):
+    """The passing point of fewest sites, then least gate width; results are (sizes, sites, misses), the first wins a tie.
+
+    Misses that begin with one of the ignored prefixes do not count.
+    """
     chosen, chosen_key = None, None
     for sizes, sites, missed in results:
-        if missed:
+        if any(not miss.startswith(tuple(ignored)) for miss in missed) if ignored else missed:
             continue
         key = (sites or 0, scale(sizes))
         if chosen_key is None or key < chosen_key:
@@ -162,12 +195,16 @@ def least(results):
 # Runs
 #------------------------------------------------------------------------------
 
-def run_bench(script, options, cell, config_path, netlist, corner, folder, config):
+def run_bench(script, options, cell, config_path, netlist, corner, folder, config, driver=None, stage_nets=""):
     header = configuration.prepare(folder, config, corner)
     environment = configuration.bench_variables(folder, header, netlist, corner)
     options = list(options)
     if "--stated" in options:
         options.insert(options.index("--stated") + 1, str(config_path))
+    if "--driver" in options:
+        options.insert(options.index("--driver") + 1, str(driver))
+        if script == "balance" and stage_nets:
+            options += ["--stage-nets", stage_nets]
     result = subprocess.run(["python3", f"bench/{script}.py", cell, *options],
                             cwd=ROOT, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     (Path(folder) / "bench.log").write_text(result.stdout + result.stderr)
@@ -176,60 +213,92 @@ def run_bench(script, options, cell, config_path, netlist, corner, folder, confi
     return benchlib.printed_figures(result.stdout)
 
 
-def extract(cell, schematic_text, folder):
-    """Draw a point's layout in a copy of the project and extract it as signoff does; (netlist, sites)."""
+def draw(cell, schematic_text, folder, layout=None, extract=True):
+    """Draw a point's layout in a copy of the project, and extract it as signoff does; (netlist or None, sites)."""
     import klayout.db as db
 
-    project = Path(folder) / "project"
+    project = Path(folder).resolve() / "project"
     for part in PROJECT:
         shutil.copytree(ROOT / part, project / part, dirs_exist_ok=True,
                         ignore=shutil.ignore_patterns("__pycache__"))
+    if layout:
+        shutil.copy(layout, project / "layout" / f"{cell}.py")
     schematic = project / "cells" / f"{cell}.spice"
     schematic.parent.mkdir(parents=True, exist_ok=True)
     schematic.write_text(schematic_text)
     gds = project / "build" / "gds" / f"{cell}.gds"
     lef = project / "lef" / f"{cell}.lef"
     lef.parent.mkdir(parents=True, exist_ok=True)
-    steps = [[sys.executable, str(project / "layout" / f"{cell}.py"), "--schematic", str(schematic), "-o", str(gds)],
-             [sys.executable, str(project / "layout" / "lefout.py"), str(gds), str(schematic), "-o", str(lef)],
-             ["signoff", "extract", "signoff/aqs.toml", "--to", "build/extracted", cell]]
+    steps = [[sys.executable, str(project / "layout" / f"{cell}.py"), "--schematic", str(schematic), "-o", str(gds)]]
+    if extract:
+        steps += [[sys.executable, str(project / "layout" / "lefout.py"), str(gds), str(schematic), "-o", str(lef)],
+                  ["signoff", "extract", "signoff/aqs.toml", "--to", "build/extracted", cell]]
     for command in steps:
         result = subprocess.run(command, cwd=project, stdin=subprocess.DEVNULL, capture_output=True, text=True)
         if result.returncode != 0:
             raise ScaleError(f"{Path(command[1]).name} in {project} failed: {(result.stderr or result.stdout).strip()}")
-    layout = db.Layout()
-    layout.read(str(gds))
-    width = layout.top_cell().bbox_per_layer(layout.find_layer(236, 0)).width()
-    return project / "build" / "extracted" / f"{cell}.spice", width // 460
+    layout_db = db.Layout()
+    layout_db.read(str(gds))
+    width = layout_db.top_cell().bbox_per_layer(layout_db.find_layer(236, 0)).width()
+    netlist = project / "build" / "extracted" / f"{cell}.spice" if extract else None
+    return netlist, width // 460
 
 
-def sweep(config_path, cell, schematic, points, out, jobs, extracted):
+def extract(cell, schematic_text, folder, layout=None):
+    return draw(cell, schematic_text, folder, layout)
+
+
+def plan(cell, extracted, clockload):
+    """Runs and bounds of a cell: those of an inverter, or of a cell of more than one input."""
+    multi = len(gate.read_function(cell).inputs) > 1
+    table, bounds = (ARC_RUNS, ARC_BOUNDS) if multi else (RUNS, BOUNDS)
+    runs = [run for run, (_, _, on_schematic, *_) in table.items() if extracted or on_schematic or clockload]
+    return table, bounds, runs
+
+
+def sweep(config_path, cell, schematic, points, out, jobs, extracted, layout=None, drawn=False, clockload=False,
+          stage_nets=""):
     config = configuration.read(config_path)
     corners = configuration.corners(config)
     base = Path(schematic).read_text()
     out = Path(out)
-    runs = [run for run, (_, _, on_schematic) in RUNS.items() if extracted or on_schematic]
+    table, bounds, runs = plan(cell, extracted, clockload)
+    driver = ROOT / ("build/extracted" if extracted else "cells") / "aqs_inv_1.spice"
+    if table is ARC_RUNS and not driver.is_file():
+        raise ScaleError(f"no netlist {driver} of the driver and load")
 
     def prepare(number):
         folder = out / f"point{number:03d}"
         folder.mkdir(parents=True, exist_ok=True)
         text = resize(base, points[number])
         if extracted:
-            return extract(cell, text, folder)
+            try:
+                return extract(cell, text, folder, layout)
+            except ScaleError as error:
+                # a point the generator cannot draw has no netlist to simulate, and misses
+                return None, str(error).rsplit("error: ", 1)[-1]
         netlist = folder / f"{cell}.spice"
         netlist.write_text(text)
-        return netlist, None
+        if not drawn:
+            return netlist, None
+        try:
+            return netlist, draw(cell, text, folder, layout, extract=False)[1]
+        except ScaleError as error:
+            # a point the generator cannot draw is still simulated, and misses
+            return netlist, str(error).rsplit("error: ", 1)[-1]
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         prepared = list(pool.map(prepare, range(len(points))))
 
-    jobs_list = [(number, run, corner) for number in range(len(points)) for run in runs for corner in corners]
+    jobs_list = [(number, run, corner) for number in range(len(points)) for run in runs for corner in corners
+                 if prepared[number][0] is not None and (len(table[run]) < 4 or corner.name in table[run][3])]
 
     def work(job):
         number, run, corner = job
-        script, options, _ = RUNS[run]
+        script, options = table[run][:2]
         folder = out / f"point{number:03d}" / f"{run}.{corner.name}"
-        return run_bench(script, options, cell, config_path, prepared[number][0], corner, folder, config)
+        return run_bench(script, options, cell, config_path, prepared[number][0], corner, folder, config,
+                         driver, stage_nets)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         outcomes = list(pool.map(work, jobs_list))
@@ -237,8 +306,14 @@ def sweep(config_path, cell, schematic, points, out, jobs, extracted):
     for (number, run, corner), values in zip(jobs_list, outcomes):
         figures[number][(run, corner.name)] = values
     names = [corner.name for corner in corners]
-    return [(sizes, prepared[number][1], figures[number], misses(figures[number], names, runs))
-            for number, sizes in enumerate(points)], names, runs
+    results = []
+    for number, sizes in enumerate(points):
+        netlist, sites = prepared[number]
+        missed = misses(figures[number], names, runs, bounds) if netlist is not None else []
+        if isinstance(sites, str):
+            missed, sites = [f"drawing: {sites}"] + missed, None
+        results.append((sizes, sites, figures[number], missed))
+    return results, names, runs
 
 
 #------------------------------------------------------------------------------
@@ -246,21 +321,24 @@ def sweep(config_path, cell, schematic, points, out, jobs, extracted):
 #------------------------------------------------------------------------------
 
 COLUMNS = [("transfer", "stated_margin_mv"), ("transfer", "step_slack_mv"), ("balance", "mismatch_pct"),
-           ("balance", "rise_ps"), ("balance", "fall_ps"), ("wire", "rise_ps"), ("wire", "fall_ps"),
-           ("clockload", "ratio_max"), ("clockload", "ratio_min")]
+           ("balance", "rise_ps"), ("balance", "fall_ps"), ("balance", "per_stage_ps"), ("wire", "rise_ps"),
+           ("wire", "fall_ps"), ("wire", "per_stage_ps"), ("clockload", "ratio_max"), ("clockload", "ratio_min"),
+           ("clockload", "cp_spread_ff")]
 
 
 def write_table(results, corners, runs, path):
     devices = list(results[0][0])
-    columns = [(run, name) for run, name in COLUMNS if run in runs]
+    columns = [(run, name, corner) for run, name in COLUMNS for corner in corners
+               if run in runs and any(name in figures.get((run, corner), {}) for _, _, figures, _ in results)]
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["point", *devices, "gate_width_um", "sites",
-                         *[f"{run}.{name}.{corner}" for run, name in columns for corner in corners], "misses"])
+                         *[f"{run}.{name}.{corner}" for run, name, corner in columns], "misses"])
         for number, (sizes, sites, figures, missed) in enumerate(results):
             writer.writerow([number, *[str(sizes[name]) for name in devices], f"{scale(sizes):.4g}",
                              "" if sites is None else sites,
-                             *[f"{figures[(run, corner)][name]:.5g}" for run, name in columns for corner in corners],
+                             *[f"{figures[(run, corner)][name]:.5g}" if (run, corner) in figures else ""
+                               for run, name, corner in columns],
                              "; ".join(missed)])
 
 
@@ -272,6 +350,11 @@ def main(arguments=None):
     parser.add_argument("--schematic", help="default: cells/CELL.spice")
     parser.add_argument("--extracted", action="store_true",
                         help="draw and extract each point in a copy of the project, and add the clock-load bench")
+    parser.add_argument("--layout", help="layout description to draw the points with (default: layout/CELL.py)")
+    parser.add_argument("--drawn", action="store_true",
+                        help="draw each schematic point, without extraction, to give its sites")
+    parser.add_argument("--clockload", action="store_true", help="run the clock-load bench on the schematic too")
+    parser.add_argument("--stage-nets", default="", help="inner stage outputs, for the stages of each arc")
     parser.add_argument("--out", default="build/scale")
     parser.add_argument("--jobs", type=int, default=2)
     options = parser.parse_args(arguments)
@@ -279,8 +362,9 @@ def main(arguments=None):
         points = read_points(options.points)
         schematic = options.schematic or ROOT / "cells" / f"{options.cell}.spice"
         results, corners, runs = sweep(options.config, options.cell, schematic, points, options.out, options.jobs,
-                                       options.extracted)
-    except (ScaleError, configuration.ConfigurationError, benchlib.BenchError, OSError) as error:
+                                       options.extracted, options.layout, options.drawn, options.clockload,
+                                       options.stage_nets)
+    except (ScaleError, configuration.ConfigurationError, benchlib.BenchError, gate.GateError, OSError) as error:
         print(f"scale: {error}", file=sys.stderr)
         return 1
     table = Path(options.out) / "scale.csv"
@@ -289,12 +373,17 @@ def main(arguments=None):
         where = f"{scale(sizes):6.3f} um" + ("" if sites is None else f" {sites:2d} sites")
         print(f"point {number:3d}  {where}  " + ("meets" if not missed else "misses " + "; ".join(missed)))
     print(f"table: {table}")
-    chosen = least([(sizes, sites, missed) for sizes, sites, _, missed in results])
-    if chosen is None:
+    listed = [(sizes, sites, missed) for sizes, sites, _, missed in results]
+    chosen = least(listed)
+    if chosen is not None:
+        print("least point: " + ", ".join(f"{name} {size}" for name, size in chosen.items()))
+    else:
         print("no point meets every bound")
-        return 1
-    print("least point: " + ", ".join(f"{name} {size}" for name, size in chosen.items()))
-    return 0
+    if "balance" in runs:
+        apart = least(listed, ignored=[".".join(BALANCE_BOUND)])
+        if apart is not None and apart is not chosen:
+            print("least point apart from balance: " + ", ".join(f"{name} {size}" for name, size in apart.items()))
+    return 0 if chosen is not None else 1
 
 
 if __name__ == "__main__":

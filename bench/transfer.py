@@ -9,6 +9,7 @@ from dataclasses import dataclass
 
 import benchlib
 import configuration
+import gate
 
 SWEEP_STEP_V = 0.001
 CHAIN_STAGES = 6
@@ -21,6 +22,10 @@ STEP_RAMP_S  = 0.1e-9
 READ_AFTER_S = {"10ns": 10e-9, "50ns": 50e-9}
 JUDGED_SHARE = 0.9
 CHAIN_MAX_STEP_S = 20e-12
+
+# The chains of a cell of more than one input hold 48 stages, so they step
+# coarser; the levels are read after tens of nanoseconds of settling.
+ARC_CHAIN_MAX_STEP_S = 0.1e-9
 CHAIN_BUDGET = 200000
 
 BIAS = {"ACLKP": "aclkp", "ACLKN": "aclkn", "VPWR": "vpwr", "VPB": "vpwr",
@@ -228,10 +233,172 @@ def step_slack(levels, low, high):
 
 
 #------------------------------------------------------------------------------
+# Cells of more than one input
+#------------------------------------------------------------------------------
+
+def arc_margin(vin, vout, low, high, positive):
+    """Least distance (V) by which one arc's DC curve carries the stated levels beyond themselves."""
+    at_low, at_high = value_at(vin, vout, low), value_at(vin, vout, high)
+    if positive:
+        return min(at_high - high, low - at_low)
+    return min(at_low - high, low - at_high)
+
+
+def arc_curve_deck(cell, ports, function, environment, netlist, low, high, curve="curve.txt"):
+    """DC curve of every arc in one sweep: each copy has its pin on VIN and its side pins at the stated levels."""
+    vdd = environment.vdd
+    lines = [f"* transfer_{cell} {environment.corner}",
+             f".include {environment.header}",
+             f".include {netlist}",
+             "",
+             *DC_BIAS,
+             f"VLOW  side_low  0 {low:.6g}",
+             f"VHIGH side_high 0 {high:.6g}",
+             "",
+             "VIN in 0 0"]
+    arcs = gate.arcs(function)
+    for arc in arcs:
+        nets = {**BIAS, arc.pin: "in", function.output: f"out_{arc.name}"}
+        nets.update({pin: "side_high" if level else "side_low" for pin, level in arc.side})
+        lines.append(benchlib.instance(f"DUT_{arc.name}", cell, ports, nets))
+    points = round(vdd / SWEEP_STEP_V)
+    lines += ["",
+              benchlib.control_block(
+                  "set wr_singlescale",
+                  f"dc VIN 0 {vdd} {vdd / points:.9g}",
+                  f"wrdata {curve} " + " ".join(f"v(out_{arc.name})" for arc in arcs)),
+              ".end"]
+    return "\n".join(lines) + "\n", arcs, points + 1
+
+
+def arc_chain_deck(cell, ports, function, environment, netlist, low, high, reads):
+    """For every arc, two chains of six with the pin on the stage before, stepped between low and high."""
+    ramp_end = STEP_AT_S + STEP_RAMP_S
+    stop = STEP_AT_S + max(reads.values())
+    lines = [f"* chain_{cell} {environment.corner}",
+             f".include {environment.header}",
+             f".include {netlist}",
+             "",
+             *DC_BIAS,
+             f"VLOW  side_low  0 {low:.6g}",
+             f"VHIGH side_high 0 {high:.6g}",
+             ""]
+    targets = {}
+    for arc in gate.arcs(function):
+        for tag, start, end in (("up", low, high), ("down", high, low)):
+            chain = f"{arc.name}_{tag}"
+            lines.append(f"VSTEP_{chain} {chain}0 0 pwl(0 {start:.6g} {STEP_AT_S:.6g} {start:.6g} "
+                         f"{ramp_end:.6g} {end:.6g})")
+            heading_high = tag == "up"
+            for stage in range(1, CHAIN_STAGES + 1):
+                nets = {**BIAS, arc.pin: f"{chain}{stage - 1}", function.output: f"{chain}{stage}"}
+                nets.update({pin: "side_high" if level else "side_low" for pin, level in arc.side})
+                lines.append(benchlib.instance(f"{chain.upper()}{stage}", cell, ports, nets))
+                heading_high = heading_high == arc.positive
+                if stage in (1, CHAIN_STAGES):
+                    targets[(chain, stage)] = heading_high
+            lines.append("")
+
+    measures, names = [], {}
+    for label, after in reads.items():
+        for (chain, stage), heading_high in targets.items():
+            name = f"{chain}_stage{stage}_{label}"
+            measures.append(f"meas tran {name} find v({chain}{stage}) at={STEP_AT_S + after:.6g}")
+            names[name] = heading_high
+    lines += [benchlib.control_block(
+                  f"stop after {CHAIN_BUDGET}",
+                  f"tran {ARC_CHAIN_MAX_STEP_S:.6g} {stop:.6g} 0 {ARC_CHAIN_MAX_STEP_S:.6g}",
+                  "let sim_end = time[length(time) - 1]",
+                  "print sim_end",
+                  *measures),
+              ".end"]
+    return "\n".join(lines) + "\n", names, stop
+
+
+def arc_step_slack(levels, heading, low, high):
+    """Least distance (V) by which the judged outputs lie beyond the stated level each heads for."""
+    if not levels:
+        raise ValueError("no chain level to judge")
+    return min(value - high if heading[name] else low - value for name, value in levels.items())
+
+
+def worst_arc(margins):
+    """Name of the least margin of {arc: margin}; the first wins a tie."""
+    if not margins:
+        raise benchlib.BenchError("no arc was measured")
+    chosen = None
+    for name, value in margins.items():
+        if chosen is None or value < margins[chosen]:
+            chosen = name
+    return chosen
+
+
+def run_arcs(cell, function, stated_config, chains=True):
+    if not stated_config:
+        raise benchlib.BenchError(f"{cell} has {len(function.inputs)} inputs, so the bench needs --stated")
+    environment = benchlib.environment()
+    text = environment.netlist.read_text()
+    ports = benchlib.subckt_ports(text, cell)
+    vdd = environment.vdd
+    config = configuration.read(stated_config)
+    levels = {pin: configuration.levels(config, cell, pin, vdd) for pin in (*function.inputs, function.output)}
+    if len(set(levels.values())) != 1:
+        raise benchlib.BenchError(f"the pins of {cell} have different stated levels")
+    low, high = levels[function.output].low, levels[function.output].high
+    step = configuration.step_ns(config, cell) * 1e-9
+    name = f"transfer_{cell}"
+
+    curve = environment.directory / f"{name}.curve.txt"
+    curve.unlink(missing_ok=True)
+    deck, arcs, points = arc_curve_deck(cell, ports, function, environment, environment.netlist, low, high, curve.name)
+    benchlib.run_deck(deck, name, environment.directory)
+    rows = benchlib.read_columns(curve, 1 + len(arcs))
+    if len(rows) != points:
+        raise benchlib.BenchError(f"curve holds {len(rows)} points, the sweep has {points}")
+    vin = [row[0] for row in rows]
+
+    figures, margins = {}, {}
+    for index, arc in enumerate(arcs):
+        vout = [row[index + 1] for row in rows]
+        margins[arc.name] = arc_margin(vin, vout, low, high, arc.positive)
+        figures[f"{arc.name}_margin_mv"] = margins[arc.name] * 1e3
+        figures[f"{arc.name}_y_at_low_v"] = value_at(vin, vout, low)
+        figures[f"{arc.name}_y_at_high_v"] = value_at(vin, vout, high)
+        figures[f"{arc.name}_gain_max"] = largest_gain(vin, vout)
+    chosen = worst_arc(margins)
+    figures.update({"stated_low_share":  low / vdd,
+                    "stated_high_share": high / vdd,
+                    "stated_margin_mv":  margins[chosen] * 1e3,
+                    "worst_arc":         [arc.name for arc in arcs].index(chosen) + 1,
+                    "arcs":              len(arcs)})
+
+    if not chains:
+        benchlib.print_figures(figures)
+        return
+    reads = {"judged": JUDGED_SHARE * step, "step": step}
+    deck, heading, stop = arc_chain_deck(cell, ports, function, environment, environment.netlist, low, high, reads)
+    output = benchlib.run_deck(deck, f"{name}_chain", environment.directory)
+    benchlib.check_reached(output, "sim_end", stop, f"{name}_chain")
+    chain = benchlib.parse_figures(output, list(heading))
+    for key, value in chain.items():
+        figures[f"{key}_share"] = value / vdd
+    judged = {key: value for key, value in chain.items() if key.endswith("_judged")}
+    figures["step_slack_mv"] = arc_step_slack(judged, heading, low, high) * 1e3
+    benchlib.print_figures(figures)
+
+
+#------------------------------------------------------------------------------
 # Bench
 #------------------------------------------------------------------------------
 
-def run(cell, pnp, islands, stated_config):
+def run(cell, pnp, islands, stated_config, chains=True):
+    function = gate.read_function(cell)
+    if len(function.inputs) > 1:
+        if pnp or islands:
+            raise benchlib.BenchError(f"{cell}: --pnp and --islands take a cell of one input")
+        return run_arcs(cell, function, stated_config, chains)
+    if not chains:
+        raise benchlib.BenchError("--curves-only takes a cell of more than one input")
     environment = benchlib.environment()
     netlist, text = benchlib.bench_netlist(environment, cell, islands)
     ports = benchlib.subckt_ports(text, cell)
@@ -313,8 +480,11 @@ def main(arguments=None):
                         help="add a junction to VNB for each n-well island drawn in GDS")
     parser.add_argument("--stated", metavar="CONFIG",
                         help="judge the stated levels and step of the cell in CONFIG")
+    parser.add_argument("--curves-only", action="store_true",
+                        help="DC curves of every arc without the chains, for a size study")
     options = parser.parse_args(arguments)
-    return benchlib.command("transfer", lambda: run(options.cell, options.pnp, options.islands, options.stated))
+    return benchlib.command("transfer", lambda: run(options.cell, options.pnp, options.islands, options.stated,
+                                                      not options.curves_only))
 
 
 if __name__ == "__main__":

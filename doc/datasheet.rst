@@ -14,8 +14,8 @@ from ACLKP through the pfet_01v8_hvt pull-up and diode D1; a falling output is
 discharged through diode D2 and the nfet_01v8 pull-down into ACLKN. In DC mode
 ACLKP is held at VDD and ACLKN at 0 V, and the cell is a reduced-swing static
 gate. All figures below are DC mode, on the extracted netlists that signoff
-simulates, with gmin at 1e-17 S for aqs_inv_1 and 1e-16 S for the reference
-cell.
+simulates, with gmin at 1e-17 S for the library cells and 1e-16 S for the
+reference cell.
 
 The specification names the kit's p+/n-well diode
 sky130_fd_pr__diode_pd2nw_05v5 for D1 and D2. That junction is also the
@@ -353,11 +353,11 @@ slew on as the next input's slew, and the two definitions differ: the
 output's own swing (0.24 of VDD at tt) is wider than the stated swing (0.16
 of VDD).
 
-Each table has three input slews and four loads (design review, R4). The
-loads are one to eight aqs_inv_1 inputs. The slews run from the edge of an
-aqs_inv_1 with one load, on the stated swing (23 ps at tt, 106 to 166 ps at
-ss in run P), to the output slew of one with eight loads, on its own swing
-(0.27 ns at tt, 1.35 ns at ss in run P), each rounded out. The index is listed in the
+Each table has three input slews and four loads (design review, R4). The loads
+are one to eight aqs_inv_1 inputs. The slews run from the edge of an aqs_inv_1
+with one load, on the stated swing (23 ps at tt, 106 to 166 ps at ss in run
+P), to the output slew of one with eight loads, on its own swing (0.27 ns at
+tt, 1.35 ns at ss in run P), each rounded out. The index is listed in the
 following table.
 
 ===================  ===========================  ===========================
@@ -450,11 +450,11 @@ ss, falling (ns)         20.75       34.49         -40%    22.41            -7%
 =======================  ==========  ============  ======  ===============  ======
 
 In that chain the nodes at rest sat near the rails (0.02 to 0.04 and 0.90 to
-0.94 of VDD at tt); one step after a switch they sat at 0.23 and 0.72 of VDD, still beyond
-the stated levels. A timing tool with these tables is therefore optimistic,
-by about a tenth for logic that switches every step and by more than a third
-for a path that has rested. The first stage is the furthest off, because the
-tables start at the stated levels.
+0.94 of VDD at tt); one step after a switch they sat at 0.23 and 0.72 of VDD,
+still beyond the stated levels. A timing tool with these tables is therefore
+optimistic, by about a tenth for logic that switches every step and by more
+than a third for a path that has rested. The first stage is the furthest off,
+because the tables start at the stated levels.
 
 5. Diode Comparison
 ===================
@@ -560,7 +560,254 @@ parasitics from global routing, gives 4.69 ns from input a to output y_chain
 through the chain of eight (5.08 ns with the 42-site cell). The Liberty starts
 each arc at L or H, so the chain from rest is slower than this (section 4.4).
 
-8. Runs
+8. aqs_xor2_1 and aqs_xnor2_1
+=============================
+
+8.1 Function and pins
+---------------------
+
+aqs_xor2_1 gives X = A ^ B and aqs_xnor2_1 gives Y = !(A ^ B). Each is three
+CDC stages. aqs_xor2_1 is a NAND2 (N = !(A B)), an OAI21 (Y = !((A + B) N))
+and an inverter. aqs_xnor2_1 is a NOR2 (N = !(A + B)), an AOI21
+(X = !(A B + N)) and an inverter. An arc passes the first stage only where
+the other input lets the first stage switch, so the arcs pass two or three
+stages. Their pins are listed in the following table, with the tracks of the
+committed LEF.
+
+=======  =========  ======  ==========================================
+Pin      Direction  Layer   Use
+=======  =========  ======  ==========================================
+A, B     input      met1    signal
+X (Y)    output     met1    signal of aqs_xor2_1 (aqs_xnor2_1)
+ACLKP    inout      met2    charging clock, x = 14.03 um (13.57 um)
+ACLKN    inout      met2    discharging clock, x = 16.79 um (16.33 um)
+VPWR     inout      met1    power rail
+VGND     inout      met1    ground rail
+VPB      inout      nwell   pfet body, tied by the row's tap cells
+VNB      inout      pwell   nfet body, tied by the row's tap cells
+=======  =========  ======  ==========================================
+
+Both cells have the frame of aqs_inv_1 (section 2.1). Their Verilog models
+cells/aqs_xor2_1.v and cells/aqs_xnor2_1.v are functional and written by
+hand; the Liberty and the models with delays come with the DC-mode
+characterisation of the two cells.
+
+8.2 Form study
+--------------
+
+Architecture 2.3 names three forms for each cell: plain (inverters on A and B,
+one complex stage), balanced (an inverter pair on each input, an XOR and an
+XNOR stage) and two-stage (NOR2 then AOI21 for XOR, NAND2 then OAI21 for
+XNOR). Each form was swept on its schematic with whole fingers, the kit's
+combined models and the project's benches, drawn where the stage generator
+could draw it, and taken at its least scale: the point of fewest sites, then
+least gate width, of its grid, at which every arc stays within 10 ns per stage
+at ss with 5 fF of wire. That bound held at every point of every grid. The
+figures are given in the following tables (run U), one for each cell. Margin
+is the worst over the DC curves of every arc, which covers the four input
+states, and balance is given per arc (A with B low, A with B high, B with A
+low, B with A high). The worst arc at ss is the slowest arc with the wire,
+with the stages it passes. The C_P spread is taken over the four input states
+with the compensation of the form's starting sizes.
+
+=============================  ===========  ==========================  ==============  =========  ===========
+XOR2 form (point)              Margin tt /  Balance per arc at tt (%)   Worst arc at    Sites      C_P spread
+                               ss (mV)                                  ss (ns)                    tt / ss (fF)
+=============================  ===========  ==========================  ==============  =========  ===========
+plain (D2 2)                   21.7 / 46.3  36.2 / 53.5 / 35.2 / 49.0   10.28 (2)       not drawn  2.33 / 2.06
+balanced (D2 2)                71.1 / 69.7  29.8 / 21.6 / 28.9 / 22.2   14.18 (3)       not drawn  0.11 / 0.09
+two-stage, least (point 0)     -7.6 / 20.4  2.4 / 57.4 / 1.3 / 49.2     9.81 (2)        31         3.40 / 2.95
+two-stage, widest (point 5)    24.4 / 41.3  3.2 / 44.9 / 2.1 / 35.8     9.53 (2)        33         4.07 / 3.54
+two-stage, review's point      67.0 / 61.6  32.4 / 89.0 / 32.2 / 83.3   11.40 (2)       not drawn  4.39 / 3.83
+NAND2, OAI21, inverter         93.4 / 121   3.6 / 3.1 / 6.3 / 4.1       13.04 (3)       37         3.13 / 2.73
+=============================  ===========  ==========================  ==============  =========  ===========
+
+=============================  ===========  ==========================  ==============  =========  ===========
+XNOR2 form (point)             Margin tt /  Balance per arc at tt (%)   Worst arc at    Sites      C_P spread
+                               ss (mV)                                  ss (ns)                    tt / ss (fF)
+=============================  ===========  ==========================  ==============  =========  ===========
+plain (D2 2)                   43.5 / 56.9  46.3 / 40.7 / 44.5 / 37.7   10.45 (2)       not drawn  2.34 / 2.10
+balanced (D2 2)                82.2 / 81.6  23.1 / 26.8 / 23.9 / 25.9   14.31 (3)       not drawn  0.11 / 0.09
+two-stage, least (point 0)     42.9 / 61.4  44.9 / 2.5 / 51.8 / 5.0     10.57 (2)       28         2.20 / 1.91
+two-stage, first chosen (7)    54.4 / 63.2  28.6 / 8.8 / 33.4 / 10.7    10.82 (2)       32         3.13 / 2.73
+NOR2, AOI21, inverter          107.8 / 116  8.3 / 6.1 / 7.8 / 1.6       12.51 (3)       36         4.00 / 3.48
+=============================  ===========  ==========================  ==============  =========  ===========
+
+No two-stage or simpler form meets both the stated margin and 10% of balance.
+The plain forms miss the margin at tt, and their worst arcs miss balance by 36
+and 44 points. The balanced forms hold the margin and have the least clock-
+load spread, but their worst arcs miss balance by 17 and 20 points. The
+generator finds no free met2 row to join BN in the plain or the balanced
+forms, so they have no drawn width. The two-stage XOR2 misses the margin at
+the grid's sizes, with the other input high. At the design review's sizes
+(finding X3 there) it holds the margin, but its arcs through the AOI21 alone
+fall in 0.55 ns against 1.43 ns of rise at tt, and the generator cannot draw
+its series nfets of two fingers. The two-stage XNOR2 holds the margin from
+four D2 fingers, but its arcs through the OAI21 alone miss balance by 19 to 49
+points over the grid. Extracted, its first chosen point gave 28.1% and 11.19
+ns per stage at ss with the wire, and stepping up its diodes and nfets did not
+bring either within bounds (run V, finding X7 there).
+
+An inverter stage after the two-stage pair gives both bounds. Its gain adds
+margin to the whole cell, and on every arc it drives the load alone, so the
+balance of the cell is that of an inverter. Both cells are therefore drawn
+in this form: the XOR2 from the NAND2 and OAI21, the XNOR2 from the NOR2 and
+AOI21. The cost is a third stage on half of the arcs and the width of the
+inverter, about 6 sites.
+
+8.3 Devices
+-----------
+
+The devices of both cells are listed in the following table, as the
+schematics write them (fingers x W / L in um). Every logic device is at
+L = 0.15 um except the NOR2 nfets and the N nfet of the AOI21 in
+aqs_xnor2_1, at 0.35 um: with those at 0.15 um the generator found no free
+met2 row to join N (run U). Every pfet is a pfet_01v8_hvt and every nfet an
+nfet_01v8.
+
+========================  =======================  =======================
+Stage, device             aqs_xor2_1               aqs_xnor2_1
+========================  =======================  =======================
+1, pull-up A and B        1 x 0.935 / 0.15, both   1 x 0.935 / 0.15, both
+1, pull-down A and B      1 x 0.655 / 0.15, both   1 x 0.42 / 0.35, both
+1, D1 / D2                3 x 0.935 / 4 x 0.655    2 x 0.935 / 3 x 0.655
+2, pull-up A and B        1 x 0.935 / 0.15, each   1 x 0.935 / 0.15, each
+2, pull-up N              1 x 0.65 / 0.15, one     1 x 0.935 / 0.15, two
+2, pull-down A and B      1 x 0.42 / 0.15, each    1 x 0.42 / 0.15, each
+2, pull-down N            1 x 0.42 / 0.15, two     1 x 0.42 / 0.35, one
+2, D1 / D2                2 x 0.935 / 4 x 0.655    2 x 0.935 / 3 x 0.655
+3, pull-up / pull-down    1 x 0.935 / 1 x 0.42     1 x 0.935 / 1 x 0.42
+3, D1 / D2                2 x 0.935 / 4 x 0.655    2 x 0.935 / 4 x 0.655
+XCPN, XCPP on ACLKP       0.65 / 2.1, 0.93 / 1.98  0.65 / 2.15, 0.93 / 1.98
+XCNN, XCNP on ACLKN       0.65 / 2.65, 0.93 / 2.55 0.65 / 2.85, 0.93 / 2.55
+========================  =======================  =======================
+
+aqs_xnor2_1 has two N pfets (XP2N and XP2M) in its AOI21 pull-up and one N
+nfet, and aqs_xor2_1 has one N pfet and two N nfets (XN2N and XN2M) in its
+OAI21 pull-down. The sizes are the least of the extracted sweeps of run V at
+which margin, balance, stage delay and clock load hold. In aqs_xor2_1 the
+NAND2 then took nfets of 0.655 um and a third D1 finger, so that a chain of
+six cells through three stages settles within the logic step at ss with the
+balance kept (run Z, design review X8).
+
+8.4 Layout and area
+-------------------
+
+layout/aqs_xor2_1.py and layout/aqs_xnor2_1.py describe each cell to the stage
+generator as its three stages and the capacitor pair of each clock. The
+generator places the stages from left to right, with the A and B contacts at
+the left and the output at the inverter, and joins three nets of the first
+two stages on met2, over the first 7.7 um, where the gate contact row is
+taken. aqs_xor2_1
+is 43 sites (19.78 um by 2.72 um, 53.80 um2) and aqs_xnor2_1 42 sites
+(19.32 um, 52.55 um2), 6.1 and 6.0 times the 8.76 um2 of
+sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__xnor2_1. The compensation
+capacitors take the last 6.86 um and 6.84 um of the two cells (their poly,
+read from the GDS), about 15 sites each. The XOR2 capacitors were set one site
+wider than the least that meets the band, to keep 0.003 of it on either side
+instead of 0.001 (run V, bench/forms/aqs_xor2_1_capacitors.toml). Figures
+aqs_xor2_1.area_um2 and aqs_xnor2_1.area_um2 of run Y.
+
+8.5 XOR3 estimate
+-----------------
+
+XOR3 can be built without an inverter as two NOR2 and AOI21 pairs, M = A ^ B
+and then X = M ^ C, four stages at the sizes of aqs_xnor2_1
+(bench/forms/aqs_xor3_1_estimate.spice, with each capacitor twice as long as
+in aqs_xnor2_1). The stage generator cannot route it, because no met2 row is
+free to join the third stage's output K, and its devices and capacitors alone
+span 67 sites before any routing (a call of the generator's placement step,
+not kept). Two aqs_xnor2_1 side by side are 84 sites. XOR3 and XNOR3 are
+therefore past 56 sites in a single row, and wait for the double-height frame
+of architecture 2.8.
+
+8.6 Transfer and stated swing
+-----------------------------
+
+The transfer bench sweeps each input with the other held at L or H, one DC
+curve per arc, and drives a chain of six cells of each arc between L and H.
+The margins of each arc on the extracted cells are given in the following
+table (run Y), with the worst arc's margin and the chains' slack at the
+90 ns read, both bound at 50 mV and 0 mV by the rows stated_margin_ and
+step_levels_ of each cell.
+
+==============================  =============  =============  =============  =============
+Figure (mV)                     xor2 tt        xor2 ss        xnor2 tt       xnor2 ss
+==============================  =============  =============  =============  =============
+margin, A with B at L           104.8          133.7          107.8          115.6
+margin, A with B at H           123.4          162.2          111.4          116.0
+margin, B with A at L           104.8          133.7          111.4          116.0
+margin, B with A at H           123.4          162.2          107.8          115.6
+chains of six, slack at 90 ns   104.8          13.0           107.8          63.9
+==============================  =============  =============  =============  =============
+
+The chains of six through the arcs of three stages at ss are the tightest
+figure of both cells: 18 stages settle within 90 ns with 13.0 mV to spare in
+aqs_xor2_1 (design review, X8).
+
+8.7 Balance and delay
+---------------------
+
+The balance bench drives each arc from aqs_inv_1 and loads the output with
+four aqs_inv_1 inputs, for each state of the other input, with the delay
+taken at the middle of the stated swing. The figures per arc are given in
+the following table (run Y), rise and fall in ns, with the stages that the
+arc passes. The balance row binds the worst arc at tt (at most 10%), and
+the stage rows bind the slowest arc per stage passed, at most 10 ns, with
+and without 5 fF of wire.
+
+========================  ======  =============  ========  =============  ===============
+Arc                       Stages  tt rise/fall   Balance   ss rise/fall   ss, 5 fF wire
+========================  ======  =============  ========  =============  ===============
+xor2, A with B at L       2       2.17 / 2.24    3.1%      15.67 / 16.52  17.47 / 18.25
+xor2, A with B at H       3       3.05 / 2.78    9.3%      21.19 / 19.64  22.88 / 21.19
+xor2, B with A at L       2       2.08 / 2.21    6.0%      14.89 / 15.99  16.58 / 17.71
+xor2, B with A at H       3       3.09 / 2.81    9.4%      21.37 / 19.69  23.15 / 21.25
+xnor2, A with B at L      3       3.27 / 3.07    6.3%      18.44 / 19.87  20.24 / 21.51
+xnor2, A with B at H      2       2.06 / 2.25    8.9%      14.68 / 15.74  16.51 / 17.31
+xnor2, B with A at L      3       3.25 / 3.05    6.4%      17.96 / 19.83  19.76 / 21.51
+xnor2, B with A at H      2       2.06 / 2.15    3.9%      14.28 / 14.71  16.11 / 16.16
+========================  ======  =============  ========  =============  ===============
+
+The worst arcs give 9.44% (aqs_xor2_1) and 8.90% (aqs_xnor2_1) at tt. The
+slowest arc per stage passed is 9.12 ns for aqs_xor2_1 and 8.65 ns for
+aqs_xnor2_1 at ss with the wire, and 1.24 ns for both at tt. The XOR2
+arcs that pass its NAND2 are the slower ones, and the XNOR2 arcs that pass
+its NOR2.
+
+8.8 Clock load
+--------------
+
+The clock-load bench of section 3.4 holds the cell's inputs at the rails in
+each of the four input states, with its output on one aqs_inv_1 in DC mode.
+The figures are given in the following table (run Y), in fF,
+with the ratio that the rows clock_ratio_max_ and clock_ratio_min_ bind to
+0.733 to 1.00.
+
+=========  =========================  =========================  =========================  =========================
+State      xor2 tt: C_P / C_N, ratio  xor2 ss: C_P / C_N, ratio  xnor2 tt: C_P / C_N, ratio xnor2 ss: C_P / C_N, ratio
+=========  =========================  =========================  =========================  =========================
+A0 B0      30.57 / 30.67, 0.997       28.84 / 29.24, 0.986       31.17 / 31.39, 0.993       29.30 / 29.78, 0.984
+A0 B1      29.58 / 32.48, 0.911       28.02 / 30.86, 0.908       29.56 / 33.14, 0.892       27.90 / 31.48, 0.886
+A1 B0      28.14 / 33.42, 0.842       26.73 / 31.77, 0.841       28.44 / 33.97, 0.837       26.93 / 32.27, 0.834
+A1 B1      26.06 / 35.26, 0.739       24.88 / 33.73, 0.737       25.78 / 34.67, 0.743       24.61 / 33.03, 0.745
+spread     4.51 / 4.59                3.96 / 4.49                5.40 / 3.29                4.70 / 3.25
+=========  =========================  =========================  =========================  =========================
+
+C_P falls and C_N rises with each input taken high, so both inputs high
+give the lowest ratio and both low the highest. The band holds with 0.004
+to spare at its lower edge in both cells and 0.003 (xor2) and 0.007 (xnor2)
+at its upper edge. ACLKN peaks at 1.797 V (xor2) and 1.794 V (xnor2) at
+tt, and ACLKP falls to -0.270 V and -0.265 V, within the rows clock_peak_
+and clock_trough_ (1.95 V and -0.3 V).
+
+The same bench with the inputs at L and H, by the two-ramp method (design
+review, W2), is run once for aqs_xor2_1 (clockload_levels_aqs_xor2_1). At
+the stated levels the states differ far less: C_P lies from 25.53 to
+26.77 fF at tt (a spread of 1.24 fF, against 4.51 fF at the rails) and the
+ratio from 0.816 to 0.899.
+
+9. Runs
 =======
 
 The figures above come from the runs in the following table. Runs C to N
@@ -612,4 +859,24 @@ S      .venv/bin/python bench/scale.py signoff/aqs.toml aqs_inv_1 --points
        not committed.
 T      bench/kit_inv.py signoff/aqs.toml aqs_inv_1 at tt_025C_1v80 and
        ss_025C_1v60 on commit c8317ce, with the header of each corner.
+U      .venv/bin/python bench/scale.py signoff/aqs.toml CELL --points
+       bench/forms/FORM.toml --schematic bench/forms/FORM.spice --layout
+       bench/forms/FORM.py --drawn --clockload --stage-nets NETS, once for
+       each XOR2 and XNOR2 form of bench/forms (the two-stage XOR2 also with
+       the review's point, aqs_xor2_1_two_stage_resized.toml), with the benches
+       and generator of the commit that adds the XOR2 cells. Every point on
+       the schematic through the transfer curves, balance, wired balance and
+       clock-load benches at both corners; per-arc figures from each point's
+       bench.log, the tables scale.csv, not committed.
+V      The same sweep with --extracted on the grids
+       aqs_xnor2_1_extracted_first.toml, aqs_xnor2_1_extracted.toml,
+       aqs_xor2_1_extracted.toml and aqs_xnor2_1_inverted_extracted.toml,
+       and on aqs_xor2_1_capacitors.toml with the sizes of run Z: each point
+       drawn and extracted in a copy of the project.
+Z      Probes of the extracted cells, whose scripts and decks are not kept:
+       eight variants of aqs_xor2_1 (the NAND2 nfets, XP2N, the OAI21 nfets
+       and XD11), each drawn and extracted with bench/scale.py's draw step
+       and run through the transfer bench with its chains at ss, the balance
+       bench at tt and the wired balance bench at ss; and an operating point
+       of aqs_xnor2_1 in its four input states at tt, loaded by aqs_inv_1.
 =====  ==========================================================================

@@ -11,7 +11,7 @@ Design Review
 The findings below come with the architecture, from its first review and its
 planning runs. Each keeps its failing case, its severity, the fix taken (or the
 reason there is none) and the test or run that covers it here. Figures of this
-project come from the runs of the datasheet (section 8 there), named by letter.
+project come from the runs of the datasheet (section 9 there), named by letter.
 A row whose test belongs to a later issue names that issue.
 
 .. list-table::
@@ -602,9 +602,10 @@ follow aqs_inv_1.
        a 100 ns ramp; the rails gave the larger spread in the one cell
        measured.
      - medium
-     - The bench keeps the rails. The two-ramp method at L and H comes with
-       the first multi-input cell.
-     - plan:bench:clockload_two_ramp.
+     - The bench keeps the rails. The two-ramp method at L and H is shown
+       once, with aqs_xor2_1.
+     - clockload_levels_aqs_xor2_1 and the stretch row
+       clock_levels_spread_aqs_xor2_1 in run Y.
    * - W3
      - Studies on the kit's ngspice model set put the ss margin 26 mV low.
      - medium
@@ -626,15 +627,18 @@ follow aqs_inv_1.
      - The two-high stage of the XOR2 study was 34 um long in its p row.
      - high
      - The generator draws networks two high with parallel branches; the
-       XOR2 cells size the stage for area and measure the three forms.
+       XOR2 cells size the stage for area and measure the three forms. Both
+       cells are 43 sites or less (finding X7).
      - tests/layout/test_stage.py (a complex XOR stage and a NOR2 then
-       AOI21 pair, clean in drc, lvs, lef and abutment); plan:cell:aqs_xor2_1.
+       AOI21 pair, clean in drc, lvs, lef and abutment); the form table of
+       run U; aqs_xor2_1.area_um2 and aqs_xnor2_1.area_um2 in run Y.
    * - Q3
      - An XOR3 from the study's stages was 67 to 82 sites before
        compensation.
      - high
-     - The XOR2 cells estimate the width of XOR3 from their drawn stages.
-     - plan:cell:aqs_xor3_1.
+     - The XOR2 cells estimate the width of XOR3 from their drawn stages:
+       past 56 sites (finding X4).
+     - datasheet, section 8.5; plan:cell:aqs_xor3_1.
    * - Q4
      - The scale study's fractional multipliers make scale invariance hold
        by construction; drawn fingers lose margin.
@@ -725,3 +729,165 @@ and sizing it at its least scale. Each is listed with its failing case.
      - The generator searches beside the contact for a via and may move
        its cut 0.045 um off the row, away from the crowded track.
      - tests/layout/test_stage.py (drc of both test cells).
+
+10. Findings of the XOR2 Cells
+==============================
+
+The findings below were made while sizing, drawing and measuring aqs_xor2_1
+and aqs_xnor2_1, and in the design review of each change of form (X2 to X6
+for the XOR2, X10 to X14 for the XNOR2). Review figures come from its own decks on
+the schematics with the kit's combined models and are not kept in the
+repository; project figures come from the runs of the datasheet (section 9
+there).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - X1
+     - The two-stage XOR2 of architecture 2.3 (NOR2 then AOI21) at its
+       starting grid held a worst margin of -7.6 to 24.4 mV at tt and 20.4
+       to 41.3 mV at ss, in the arcs with the other input high.
+     - high
+     - aqs_xor2_1 is the NAND2 and OAI21 pair followed by an inverter
+       stage, which held 93 mV or more on the same bench.
+     - run U (bench/forms/aqs_xor2_1_two_stage.toml and
+       aqs_xor2_1_inverted.toml); transfer_aqs_xor2_1 and the row
+       stated_margin_aqs_xor2_1 in run Y.
+   * - X2
+     - With both inputs at the top rail, C_P / C_N of the first schematics
+       came to 0.718 to 0.722 in the review's rail-to-rail clock ramp, below
+       the band of 0.733 to 1.00.
+     - medium
+     - The capacitors are sized on the extracted cells with the project's
+       clock-load bench, which signoff's rows judge, in every input state
+       at both corners.
+     - clockload_aqs_xor2_1, clockload_aqs_xnor2_1 and the rows
+       clock_ratio_max/min of both cells in run Y.
+   * - X3
+     - The NOR2 and AOI21 XOR2 was rejected on margin at its starting
+       sizes only. The review resized it (nfets of stage 1 at L = 0.5 um,
+       two fingers in the series nfets of stage 2) to 61.6 mV at both
+       corners.
+     - medium
+     - The resized point is in the form table: 67.0 and 61.6 mV, but 89%
+       of imbalance at tt, a C_P spread of 4.4 fF, and the generator finds
+       no free met1 track for its two-finger series nfets. The form is
+       chosen on balance and width, not on margin alone.
+     - run U (bench/forms/aqs_xor2_1_two_stage_resized.toml).
+   * - X4
+     - An XOR2 of three stages contradicts the fewest-stage argument of
+       architecture 2.3, and two such cells in series make an XOR3 of about
+       80 sites.
+     - medium
+     - XOR3 is estimated from two NOR2 and AOI21 pairs (four stages, no
+       inverter): the generator finds no free met2 row to join the third
+       stage's output, and the devices with doubled capacitors alone span
+       67 sites. XOR3 and XNOR3 need the double-height frame of
+       architecture 2.8.
+     - datasheet, section 8.5; plan:cell:aqs_xor3_1 and
+       plan:cell:aqs_xnor3_1.
+   * - X5
+     - The OAI21 pull-down of the first XNOR2, split into [A, N] and
+       [B, N], lost margin and balance against the merged (A or B) then N.
+     - low
+     - None: the generator finds no room for the gate contacts of the
+       merged network (B, A and N between steps 14 and 42). aqs_xnor2_1 now
+       uses the AOI21 with a split pull-up, and aqs_xor2_1 keeps the split
+       OAI21 pull-down, behind which its inverter stage holds the margin and
+       the balance.
+     - run V (points 2 and 3 of bench/forms/aqs_xnor2_1_extracted.toml
+       miss on drawing).
+   * - X6
+     - At 100 C and tt the NAND2 node that starts aqs_xor2_1 (and the first
+       XNOR2) rose to 0.83 V with both inputs high, and the XOR2 output then
+       read 0.92 V where it should be low: a wrong value, where aqs_inv_1
+       misses its level by 34 mV.
+     - high
+     - None here: the library is signed at 25 C, and the fast corner at
+       100 C is planned. The miss is listed.
+     - plan:miss:xor2_100C; plan:corner:ff_100C.
+   * - X7
+     - The NAND2 and OAI21 XNOR2, once extracted, took 11.19 ns at ss with
+       5 fF of wire on its one-stage arcs (7.04 ns on the schematic) and
+       gave 28.1% of imbalance at tt. More D1 and wider OAI21 nfets reached
+       10.2 ns at best, with 36% to 53% of imbalance.
+     - high
+     - aqs_xnor2_1 is the NOR2 and AOI21 pair followed by an inverter
+       stage, like aqs_xor2_1 from the other side: 8.9% of imbalance and
+       8.65 ns per stage at ss with the wire, extracted.
+     - run V (bench/forms/aqs_xnor2_1_extracted_first.toml,
+       aqs_xnor2_1_extracted.toml and aqs_xnor2_1_inverted_extracted.toml);
+       balance_aqs_xnor2_1 and balance_wire_aqs_xnor2_1 in run Y.
+   * - X8
+     - A chain of six aqs_xor2_1 on an arc through three stages is 18
+       stages. At ss its sixth output had not left its old level 90 ns
+       after the step (-469 mV against the stated level), though each
+       stage met 10 ns with the wire.
+     - medium
+     - The NAND2 nfets at 0.655 um and a third D1 finger on N speed the
+       stage that the three-stage arcs add. Wider NAND2 nfets alone reached
+       -4.4 mV; with XP2N widened as well the chain passed but the
+       three-stage arcs lost balance (21.5%). The chain of six is kept for
+       every arc.
+     - run Z (eight variants); transfer_aqs_xor2_1 and the row
+       step_levels_aqs_xor2_1 in run Y.
+   * - X9
+     - An extracted sweep stopped at the first point that the generator
+       could not draw, and lost the points already run.
+     - low
+     - Such a point is kept in the table with the miss 'drawing:' and no
+       bench, as the schematic sweep does.
+     - tests/bench/test_scale.py (a point past 56 sites beside a drawn one).
+   * - X10
+     - The review's balance bench, which replays the driver's edge through
+       a voltage-controlled source, gave 20% to 36% per arc for the
+       three-stage XNOR2 on the schematic at tt, and 7.3% for aqs_inv_1,
+       where the project's bench gives 8.3% and 0.86%.
+     - medium
+     - None yet: the project's bench drives the cell from aqs_inv_1 itself,
+       so the cell's own input loads the edge, as architecture 6.2 states
+       the reference point, and its figure is the one the balance rows
+       read. A non-unate arc of the Liberty is compared with it in the
+       DC-mode characterisation of the XOR2 cells.
+     - balance_aqs_xnor2_1 in run Y (8.9%); plan:miss:balance_bench_agreement.
+   * - X11
+     - The review put the worst pin margin of the three-stage XNOR2 at
+       57.8 mV at tt (Y low with A high and B low), against 108 mV from the
+       transfer bench.
+     - medium
+     - Not reproduced: an operating point of the extracted cell with A at H
+       and B at L, loaded by aqs_inv_1, gives Y = 0.5546 V, 107.8 mV below
+       L, as the bench does.
+     - transfer_aqs_xnor2_1 in run Y; the operating point of run Z.
+   * - X12
+     - The internal XOR node X of the XNOR2 stays at 0.658 V at tt with
+       both inputs equal, 46 mV short of L less 50 mV, and N of the NOR2
+       stays below H with both inputs low; only the output stage restores
+       the levels.
+     - medium
+     - None: the stated swing binds the pins, whose margins hold at both
+       corners. At 100 C the output falls below H with both inputs high
+       (review figure), which joins plan:miss:xor2_100C.
+     - transfer_aqs_xnor2_1 in run Y; plan:miss:xor2_100C.
+   * - X13
+     - Capacitors copied from aqs_xor2_1 leave the clock ratio of the XNOR2
+       unchecked; the review's two methods gave a C_P spread 30% above the
+       XOR2's.
+     - medium
+     - The capacitors of aqs_xnor2_1 are its own, sized on the extracted
+       cell with the clock-load bench in all four states at both corners.
+     - run V (bench/forms/aqs_xnor2_1_inverted_extracted.toml);
+       clock_ratio_max/min_aqs_xnor2_1 in run Y.
+   * - X14
+     - The chain of six through three stages passed on the schematic with
+       its sixth output at 43 ns, and could fail once extracted.
+     - low
+     - The chain runs on the extracted cell in the transfer bench at both
+       corners.
+     - step_levels_aqs_xnor2_1 in run Y.

@@ -941,11 +941,12 @@ def attempts(plan, stage, after):
     yield SPREAD, tuple((net, side) for net in sorted(nets) for side in ("before", "after"))
 
 
-def add_stage(plan, stage, after):
+def add_stage(plan, stage, after, skip=0):
     """Place and connect one stage, with the first spread and cuts that leave room for its gate contacts.
 
     Contacts that the gate contact row can join are tried first; otherwise
-    met2 joins them later.
+    met2 joins them later. With skip, that many placements that fit are
+    passed over, for a cell whose routing failed on the first.
     """
     failure = None
     for spread, cuts in attempts(plan, stage, after):
@@ -955,10 +956,16 @@ def add_stage(plan, stage, after):
                 diodes, rows = place_stage(plan, stage, after, spread, cuts)
                 columns = prepare_stage(plan, stage, rows, diodes)
                 inputs, placed, window = stage_inputs(stage, rows)
-                return columns, gate_contacts(plan, inputs, placed, window, joined=joined)
+                contacts = gate_contacts(plan, inputs, placed, window, joined=joined)
             except PlanError as error:
                 failure = failure or error
                 plan.restore(snapshot)
+                continue
+            if skip == 0:
+                return columns, contacts
+            skip -= 1
+            failure = failure or PlanError(f"{plan.name}: no further placement of a stage fits")
+            plan.restore(snapshot)
     raise failure
 
 
@@ -1075,12 +1082,30 @@ class Layout:
     ports:  list
 
 
+# Placements of the stages tried, as placements passed over in each stage,
+# when the routing of the cell fails on the first that fit.
+PLACEMENT_TRIES = [(0, 0), (0, 1), (1, 0), (0, 2), (1, 1), (2, 0), (0, 3), (1, 2), (2, 1), (3, 0)]
+
+
 def plan_cell(name, stages, pairs, ports):
-    """Every device, contact and wire of the cell."""
+    """Every device, contact and wire of the cell, with the first stage placements that route."""
+    failure = None
+    for skips in PLACEMENT_TRIES:
+        if any(skips[number] for number in range(len(stages), len(skips))):
+            continue
+        try:
+            return plan_placed(name, stages, pairs, ports, skips)
+        except PlanError as error:
+            failure = failure or error
+    raise failure
+
+
+def plan_placed(name, stages, pairs, ports, skips):
     plan = Plan(name)
     outputs, gate_pads = {}, {}
     for number, stage in enumerate(stages):
-        columns, contacts = add_stage(plan, stage, 0 if number == 0 else stage_start(plan))
+        skip = skips[number] if number < len(skips) else 0
+        columns, contacts = add_stage(plan, stage, 0 if number == 0 else stage_start(plan), skip)
         outputs[stage["nets"]["Y"]] = columns["n"]
         for net, steps in contacts.items():
             gate_pads.setdefault(net, []).extend(steps)
@@ -1122,12 +1147,19 @@ def plan_cell(name, stages, pairs, ports):
             steps.append(min(columns, key=lambda step: min(abs(step - pad) for pad in gate_pads[net])))
         if net in signals:
             steps = list(columns)
+        kept = []
         for step in steps:
+            near = [pad for pad, _ in plan.pads
+                    if pad != step and abs(x_of(pad) - x_of(step)) < MCON_PITCH and (TRACK_GATE, pad) in plan.mcons]
+            if near and all(pad_on_strap(plan, pad, net) for pad in near):
+                kept.extend(pad for pad in near if pad not in kept)
+                continue
             if not plan.mcon_fits(TRACK_GATE, step, net):
                 raise PlanError(f"{name}: the contact of {net} at step {step} meets other met1")
             plan.add_mcon(TRACK_GATE, step, net)
-        if steps:
-            terminals.setdefault(net, []).extend(steps)
+            kept.append(step)
+        if kept:
+            terminals.setdefault(net, []).extend(kept)
     least = -(-(origin + MET1_SPACE // 2) // sky130.HALF_PITCH)
     pins = connect(plan, terminals, signals, least)
 
@@ -1139,6 +1171,19 @@ def plan_cell(name, stages, pairs, ports):
         raise PlanError(f"{name}: a wire reaches past the left edge")
     sites = -(-(right - origin) // sky130.SITE_WIDTH)
     return Layout(plan, pins, {clock: (k, tracks[clock]) for clock, k in clocks.items()}, sites, ports), origin
+
+
+# Two contacts up to met1 closer than this break mcon.2, whatever their nets.
+MCON_PITCH = sky130.CONTACT + sky130.MCON_SPACE
+
+
+def pad_on_strap(plan, pad, net):
+    """True if the gate contact at pad is of net and its li1 meets the net's output strap."""
+    if (pad, net) not in plan.pads:
+        return False
+    low, high = x_of(pad) - PAD_LI1, x_of(pad) + PAD_LI1
+    return any(other == net and x_of(first) - sky130.CONTACT // 2 <= high and low <= x_of(final) + sky130.CONTACT // 2
+               for first, final, other in plan.straps)
 
 
 def clusters_of(plan, net, steps):
@@ -1182,12 +1227,22 @@ def jump_via(plan, net, run):
 # met2 rows of a jump, the gate contact row first and then outwards
 JUMP_TRACKS = (TRACK_GATE, 4, 2, 5, 1, 6)
 
+# met2 rows tried together for the jumps of a cell, at most this many sets
+JUMP_TRIES = 400
 
-def jump(plan, net, runs):
-    """Join runs of the gate contact row on met2: a via on each, stubs to a free row and a wire along it."""
+
+def jump_vias(plan, net, runs):
+    """A via up to met2 on or beside each run, its met2 landing held at once so later wires keep clear."""
     vias = [jump_via(plan, net, run) for run in runs]
+    for step, dy in vias:
+        plan.metal2.add(landing(TRACK_GATE, x_of(step), VIA_MET2, dy), net)
+    return vias
+
+
+def jump(plan, net, vias, tracks=None):
+    """Join the vias of a net's runs on met2: stubs to a free row and a wire along it."""
     steps = [step for step, _ in vias]
-    for track in JUMP_TRACKS:
+    for track in JUMP_TRACKS if tracks is None else tracks:
         boxes = [landing(TRACK_GATE, x_of(step), VIA_MET2, dy) for step, dy in vias]
         low, high = sorted((y_of(TRACK_GATE), y_of(track)))
         boxes += [(x_of(step) - WIRE_MET2, low - WIRE_MET2, x_of(step) + WIRE_MET2, high + WIRE_MET2) for step in steps]
@@ -1212,9 +1267,22 @@ def connect(plan, terminals, signals, least):
             first, final = pin_span(plan, net, runs[net][0], least)
             gate_row_wire(plan, net, first, final, pin=True)
             pins[net] = (first, final)
-    for net in sorted(runs, key=lambda net: (max(terminals[net]) - min(terminals[net]), net)):
-        if len(runs[net]) > 1:
-            jump(plan, net, runs[net])
+    # every via first, so that no met2 wire covers the place of another net's via
+    order = [net for net in sorted(runs, key=lambda net: (max(terminals[net]) - min(terminals[net]), net))
+             if len(runs[net]) > 1]
+    vias = {net: jump_vias(plan, net, runs[net]) for net in order}
+    failure = None
+    for tracks in itertools.islice(itertools.product(JUMP_TRACKS, repeat=len(order)), JUMP_TRIES):
+        metal2, jumps = list(plan.metal2.items), list(plan.jumps)
+        try:
+            for net, track in zip(order, tracks):
+                jump(plan, net, vias[net], (track,))
+            return pins
+        except PlanError as error:
+            failure = failure or error
+            plan.metal2.items[:], plan.jumps[:] = metal2, jumps
+    if failure:
+        raise failure
     return pins
 
 

@@ -182,13 +182,20 @@ def test_one_schematic_point_runs_every_bench(tmp_path):
 
 def test_one_extracted_point_is_drawn_and_loads_its_clocks(tmp_path):
     points = tmp_path / "points.toml"
-    points.write_text('[grid]\nXD2 = "4 x 0.655 / 0.15"\n')
+    points.write_text('[grid]\nXD2 = ["60 x 0.655 / 0.15", "4 x 0.655 / 0.15"]\n')
     result = subprocess.run([sys.executable, "bench/scale.py", "signoff/aqs.toml", "aqs_inv_1", "--points",
                              str(points), "--extracted", "--out", str(tmp_path / "out"), "--jobs", "2"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     rows = list(csv.DictReader(open(tmp_path / "out" / "scale.csv")))
+
+    # a point past 56 sites is not drawn, so it misses and runs no bench
+    assert len(rows) == 2 and rows[0]["sites"] == "" and rows[0][f"transfer.stated_margin_mv.{TT}"] == ""
+    assert rows[0]["misses"].startswith("drawing: ") and "56 sites" in rows[0]["misses"]
+    assert not (tmp_path / "out" / "point000" / f"transfer.{TT}").exists()
+    rows = rows[1:]
+
     # the committed sizes, drawn as the cell is
     assert len(rows) == 1 and rows[0]["sites"] == "15"
     assert 0.733 <= float(rows[0][f"clockload.ratio_min.{SS}"]) <= float(rows[0][f"clockload.ratio_max.{TT}"]) <= 1.0
-    assert (tmp_path / "out" / "point000" / "project" / "build" / "extracted" / "aqs_inv_1.spice").is_file()
+    assert (tmp_path / "out" / "point001" / "project" / "build" / "extracted" / "aqs_inv_1.spice").is_file()

@@ -9,7 +9,7 @@ import pytest
 from block_paths import CASES, KIT, ROOT
 
 MODELS = ["-DFUNCTIONAL", "-DUNIT_DELAY=#1", str(KIT / "verilog" / "primitives.v"), str(KIT / "verilog" / "sky130_fd_sc_hd.v"),
-          str(ROOT / "cells" / "aqs_inv_1.v")]
+          *[str(ROOT / "cells" / f"{cell}.v") for cell in ("aqs_inv_1", "aqs_xor2_1", "aqs_xnor2_1")]]
 
 
 def simulate(tmp_path, netlist):
@@ -23,12 +23,20 @@ def simulate(tmp_path, netlist):
 
 
 def test_slice_logic(tmp_path):
-    assert "PASS 8 steps" in simulate(tmp_path, ROOT / "block" / "aqs_slice.v")
+    assert "PASS 16 steps" in simulate(tmp_path, ROOT / "block" / "aqs_slice.v")
 
 
 def test_a_broken_chain_fails(tmp_path):
     netlist = tmp_path / "broken.v"
     text = (ROOT / "block" / "aqs_slice.v").read_text()
     netlist.write_text(text.replace(".A(chain[4]), .Y(chain[5])", ".A(chain[3]), .Y(chain[5])"))
+    output = simulate(tmp_path, netlist)
+    assert "FAIL" in output and "PASS" not in output
+
+
+def test_a_swapped_parity_output_fails(tmp_path):
+    netlist = tmp_path / "swapped.v"
+    text = (ROOT / "block" / "aqs_slice.v").read_text()
+    netlist.write_text(text.replace(".A(par[0]), .Y(y_par[0])", ".A(par[1]), .Y(y_par[0])"))
     output = simulate(tmp_path, netlist)
     assert "FAIL" in output and "PASS" not in output

@@ -27,7 +27,7 @@ def test_case_library_is_the_configured_one():
 
 def test_one_cell_more_in_the_library_fails(capsys):
     assert run(CASES / "extra_cell.toml", NETLIST) == 1
-    assert "library cell aqs_xor2_1 is not used" in capsys.readouterr().err
+    assert "library cell aqs_inv_2 is not used" in capsys.readouterr().err
 
 
 def test_reference_cell_in_the_block_fails(capsys):
@@ -39,7 +39,8 @@ def test_counts_of_the_slice():
     used = uses.instances(NETLIST, "aqs_slice")
     masters = list(used.values())
     assert masters.count("aqs_inv_1") == 13
-    assert masters.count("sky130_fd_sc_hd__inv_1") == 5
+    assert masters.count("aqs_xor2_1") == 1 and masters.count("aqs_xnor2_1") == 1
+    assert masters.count("sky130_fd_sc_hd__inv_1") == 7
     assert all(not master.startswith("aqs_pd2nw") for master in masters)
 
 

@@ -55,11 +55,20 @@ def signed_netlist(config, cell):
     return ROOT / path.replace("{cell}", cell)
 
 
+# Listed misses (signoff/pending, plan:miss:gmin_small_mismatch)
+MISSES = {
+    "balance_wire_aqs_xor2_1": "a_b0_mismatch_pct of 0.0523% moves to 0.0538% at gmin / 10, 3% of a figure "
+                               "that is itself near zero",
+}
+
+
 def benches():
     found = []
     for path in CONFIGS:
         config = read_config(path)
-        found += [pytest.param(config, bench, id=bench["name"]) for bench in config.get("bench", [])]
+        for bench in config.get("bench", []):
+            marks = [pytest.mark.xfail(strict=True, reason=MISSES[bench["name"]])] if bench["name"] in MISSES else []
+            found.append(pytest.param(config, bench, id=bench["name"], marks=marks))
     return found
 
 

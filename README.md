@@ -30,10 +30,20 @@ It is not a library cell and is never placed in a block.
 The library holds the following cells so far. The area is the figure
 CELL.area_um2 of the signoff run named in doc/datasheet.rst.
 
-| Cell            | Function | Sites | Area (um2) | Kit peer                          |
-|-----------------|----------|-------|------------|-----------------------------------|
-| aqs_inv_1       | Y = !A   | 15    | 18.77      | sky130_fd_sc_hd__inv_1 (3.75 um2) |
-| aqs_pd2nw_inv_1 | Y = !A   | 27    | 33.78      | reference cell, pd2nw diodes      |
+| Cell            | Function      | Sites | Area (um2) | Kit peer                            |
+|-----------------|---------------|-------|------------|-------------------------------------|
+| aqs_inv_1       | Y = !A        | 15    | 18.77      | sky130_fd_sc_hd__inv_1 (3.75 um2)   |
+| aqs_xor2_1      | X = A ^ B     | 43    | 53.80      | sky130_fd_sc_hd__xor2_1 (8.76 um2)  |
+| aqs_xnor2_1     | Y = !(A ^ B)  | 42    | 52.55      | sky130_fd_sc_hd__xnor2_1 (8.76 um2) |
+| aqs_pd2nw_inv_1 | Y = !A        | 27    | 33.78      | reference cell, pd2nw diodes        |
+
+Both XOR2 cells are three stages: aqs_xor2_1 a NAND2, an OAI21 on A, B and
+the NAND2's output, and an inverter; aqs_xnor2_1 a NOR2, an AOI21 and an
+inverter. No form of architecture 2.3 met both the stated margin and the
+balance, and the inverter stage gives both (doc/datasheet.rst, section 8).
+Their Liberty comes with the next issue. Until then they keep the functional
+models cells/CELL.v written by hand, and their liberty and arcs items stand
+in signoff/pending.
 
 A library cell has the kit's frame: met1 rails, the row n-well from
 y = 1.305 um to 2.91 um, no taps (the row's sky130_fd_sc_hd__tapvpwrvgnd_1 ties
@@ -58,7 +68,12 @@ row and the nfets below it on the laygo2 templates and grids of
 layout/sky130.py, joins the gates through contacts on one row between the two,
 routes the nets on the hd met1 tracks (and on met2 where that row is taken),
 and refuses a network three devices high, a finger narrower than 0.42 um and
-a cell wider than 56 sites.
+a cell wider than 56 sites. The AOI21 pull-up of aqs_xnor2_1, (A or B) in
+series with N from the output's side, is written as two series branches with
+a second N device (XP2N and XP2M); the OAI21 pull-down of aqs_xor2_1 likewise
+(XN2N and XN2M). Series devices of two fingers, a merged OAI21 pull-down and
+the plain and balanced XOR2 forms are beyond the generator so far
+(signoff/pending, plan:miss:stage_generator_forms).
 
 ## Stated swing and Liberty
 
@@ -114,12 +129,24 @@ not part of `make test`; run it with the Python of .venv:
 
     .venv/bin/python bench/scale.py signoff/aqs.toml aqs_inv_1 --points bench/scale_aqs_inv_1.toml --jobs 4
 
+For a cell of more than one input the sweep runs every arc, driven and loaded
+by aqs_inv_1, and `--stage-nets` names the inner stage outputs from which each
+arc counts its stages. bench/forms/ holds the schematic, layout description
+and grid of each XOR2 and XNOR2 form of the form study; `--schematic` and
+`--layout` point the sweep at them, and `--drawn` draws each point to give its
+sites:
+
+    .venv/bin/python bench/scale.py signoff/aqs.toml aqs_xnor2_1 --points bench/forms/aqs_xnor2_1_two_stage.toml \
+        --schematic bench/forms/aqs_xnor2_1_two_stage.spice --layout bench/forms/aqs_xnor2_1_two_stage.py \
+        --drawn --clockload --stage-nets n --jobs 4
+
 ## Block
 
 block/aqs_slice.v is the parity and compare slice in which every library cell
 is placed and routed. So far it holds aqs_inv_1 as a chain of eight and as one
-cell driving four, entered through sky130_fd_sc_hd__buf_1 and restored by
-sky130_fd_sc_hd__inv_1 before each output. `make block` first checks that the
+cell driving four, and the first level of the parity tree, an aqs_xor2_1 on
+p[0] and p[1] and an aqs_xnor2_1 on p[2] and p[3]. Every input enters through
+sky130_fd_sc_hd__buf_1, and every output is restored by sky130_fd_sc_hd__inv_1. `make block` first checks that the
 netlist uses every cell of [library] in signoff/aqs.toml (block/uses.py), then
 runs block/flow.tcl in OpenROAD and streams the GDS with the kit's and the
 library's layouts (block/stream.py). ODB, DEF and GDS go to build/block/, and
@@ -154,12 +181,12 @@ The repository keeps one folder for each concern.
 
 | Folder   | Content |
 |----------|---------|
-| cells/   | schematics (written by hand) and Verilog models (generated from Liberty) |
+| cells/   | schematics (written by hand) and Verilog models (generated from Liberty; functional and written by hand for cells not yet characterised) |
 | layout/  | laygo2 technology set-up, the stage generator, one description per cell, the reference cell's generator and building blocks, LEF writer |
 | lef/     | committed LEF, written by layout/lefout.py |
 | lib/     | committed Liberty, written by char/liberty.py |
 | char/    | characteriser, table index, Liberty and Verilog writers, driver waveform |
-| bench/   | own ngspice benches, run by signoff as command benches; the size sweep and its grids |
+| bench/   | own ngspice benches, run by signoff as command benches; the size sweep and its grids; the XOR2 forms of the form study (bench/forms) |
 | block/   | slice netlist and constraints, OpenROAD flow, GDS streamer, block report |
 | signoff/ | configurations, locked limits, pending list |
 | tests/   | pytest tests; tests/cases (own inputs), tests/fixtures, tests/faults |
