@@ -519,14 +519,16 @@ design limit.
 ===============
 
 The slice block/aqs_slice.v holds 13 aqs_inv_1, eight in a chain and one
-driving four. Its two inputs enter through sky130_fd_sc_hd__buf_1 and its
-five outputs leave through sky130_fd_sc_hd__inv_1. OpenROAD places it in ten
+driving four, and the first level of the parity tree: an aqs_xor2_1 on p[0]
+and p[1] and an aqs_xnor2_1 on p[2] and p[3]. Its six inputs enter through
+sky130_fd_sc_hd__buf_1 and its seven outputs leave through
+sky130_fd_sc_hd__inv_1. OpenROAD places it in ten
 unithd rows of 184 sites, alternately N and FS, with 36
 sky130_fd_sc_hd__tapvpwrvgnd_1 and kit fillers, and routes it with the
 router's seed fixed. VPWR and VGND run on the kit's met1 rails, met4 straps
 of 1.6 um at a pitch of 27.14 um and met5 straps of 1.6 um at a pitch of
 13.6 um, whose ends at the die edge are the supply pins. The core keeps the
-size it had for the 42-site cell, so the slice now fills a seventh of it;
+size it had for the 42-site aqs_inv_1, so the slice fills a fifth of it;
 the cells of the next steps join it there.
 
 ACLKP and ACLKN each have a block pin on met2 at the bottom edge, a met2
@@ -534,7 +536,7 @@ trunk of 1.0 um in a side margin, and a met3 strap of 0.34 um on a fixed
 track of every row: 1.02 um above the row's lower edge for ACLKP and 1.70 um
 for ACLKN. An M2M3_PR via joins the strap to each cell's met2 pin. By hand,
 one strap across the core has 0.125 ohm/sq x 88.13 um / 0.34 um = 32.4 ohm.
-The figures of the slice are given in the following table, from run P.
+The figures of the slice are given in the following table, from run Y.
 
 ===========================================  ==========================
 Figure                                       Value
@@ -542,23 +544,29 @@ Figure                                       Value
 die (um)                                     99.36 x 38.08
 core (um)                                    84.64 x 27.20
 core area (um2)                              2302.21
-cell area, cells and taps (um2)              315.30
-utilisation (%)                              13.70
+cell area, cells and taps (um2)              444.18
+utilisation (%)                              19.29
 aqs_inv_1 in N rows / in FS rows             6 / 7
+aqs_xor2_1, aqs_xnor2_1                      one each, both in N rows
 greatest distance from a cell to a tap (um)  6.67
 ACLKP wire length, met2 / met3 (um)          31.11 / 881.30
 ACLKN wire length, met2 / met3 (um)          31.79 / 881.30
-ACLKP / ACLKN vias (M2M3_PR)                 23 / 23
-OpenROAD flow, 2 cores (s)                   4.0
+ACLKP / ACLKN vias (M2M3_PR)                 25 / 25
+OpenROAD flow, 2 cores (s)                   130.9
 ===========================================  ==========================
 
-signoff's routed check passes on the slice: 122 devices match in LVS,
+signoff's routed check passes on the slice: 155 devices match in LVS,
 and Magic and the kit's KLayout deck find no violation. The router leaves no
 violation and check_antennas none, though the library's LEF has no antenna
-areas yet (design review, B4). OpenSTA at tt on the committed Liberty, with
-parasitics from global routing, gives 4.69 ns from input a to output y_chain
-through the chain of eight (5.08 ns with the 42-site cell). The Liberty starts
-each arc at L or H, so the chain from rest is slower than this (section 4.4).
+areas yet (design review, B4). The flow took 4.0 s with aqs_inv_1 alone
+(run P) and 130.9 s with the XOR2 cells; where the time goes was not
+measured.
+OpenSTA at tt on the committed Liberty, with parasitics from global routing,
+gives 4.64 ns from input a to output y_chain through the chain of eight
+(5.08 ns with the 42-site cell). The Liberty starts each arc at L or H, so
+the chain from rest is slower than this (section 4.4). The XOR2 cells have no
+Liberty yet, so OpenSTA does not time the paths through them (OpenROAD warns
+that their LEF masters have no Liberty cell).
 
 8. aqs_xor2_1 and aqs_xnor2_1
 =============================
@@ -665,22 +673,22 @@ aqs_xnor2_1, at 0.35 um: with those at 0.15 um the generator found no free
 met2 row to join N (run U). Every pfet is a pfet_01v8_hvt and every nfet an
 nfet_01v8.
 
-========================  =======================  =======================
-Stage, device             aqs_xor2_1               aqs_xnor2_1
-========================  =======================  =======================
-1, pull-up A and B        1 x 0.935 / 0.15, both   1 x 0.935 / 0.15, both
-1, pull-down A and B      1 x 0.655 / 0.15, both   1 x 0.42 / 0.35, both
-1, D1 / D2                3 x 0.935 / 4 x 0.655    2 x 0.935 / 3 x 0.655
-2, pull-up A and B        1 x 0.935 / 0.15, each   1 x 0.935 / 0.15, each
-2, pull-up N              1 x 0.65 / 0.15, one     1 x 0.935 / 0.15, two
-2, pull-down A and B      1 x 0.42 / 0.15, each    1 x 0.42 / 0.15, each
-2, pull-down N            1 x 0.42 / 0.15, two     1 x 0.42 / 0.35, one
-2, D1 / D2                2 x 0.935 / 4 x 0.655    2 x 0.935 / 3 x 0.655
-3, pull-up / pull-down    1 x 0.935 / 1 x 0.42     1 x 0.935 / 1 x 0.42
-3, D1 / D2                2 x 0.935 / 4 x 0.655    2 x 0.935 / 4 x 0.655
-XCPN, XCPP on ACLKP       0.65 / 2.1, 0.93 / 1.98  0.65 / 2.15, 0.93 / 1.98
-XCNN, XCNP on ACLKN       0.65 / 2.65, 0.93 / 2.55 0.65 / 2.85, 0.93 / 2.55
-========================  =======================  =======================
+======================  ========================  ========================
+Stage, device           aqs_xor2_1                aqs_xnor2_1
+======================  ========================  ========================
+1, pull-up A and B      1 x 0.935 / 0.15, both    1 x 0.935 / 0.15, both
+1, pull-down A and B    1 x 0.655 / 0.15, both    1 x 0.42 / 0.35, both
+1, D1 / D2              3 x 0.935 / 4 x 0.655     2 x 0.935 / 3 x 0.655
+2, pull-up A and B      1 x 0.935 / 0.15, each    1 x 0.935 / 0.15, each
+2, pull-up N            1 x 0.65 / 0.15, one      1 x 0.935 / 0.15, two
+2, pull-down A and B    1 x 0.42 / 0.15, each     1 x 0.42 / 0.15, each
+2, pull-down N          1 x 0.42 / 0.15, two      1 x 0.42 / 0.35, one
+2, D1 / D2              2 x 0.935 / 4 x 0.655     2 x 0.935 / 3 x 0.655
+3, pull-up / pull-down  1 x 0.935 / 1 x 0.42      1 x 0.935 / 1 x 0.42
+3, D1 / D2              2 x 0.935 / 4 x 0.655     2 x 0.935 / 4 x 0.655
+XCPN, XCPP on ACLKP     0.65 / 2.1, 0.93 / 1.98   0.65 / 2.15, 0.93 / 1.98
+XCNN, XCNP on ACLKN     0.65 / 2.65, 0.93 / 2.55  0.65 / 2.85, 0.93 / 2.55
+======================  ========================  ========================
 
 aqs_xnor2_1 has two N pfets (XP2N and XP2M) in its AOI21 pull-up and one N
 nfet, and aqs_xor2_1 has one N pfet and two N nfets (XN2N and XN2M) in its
@@ -784,15 +792,15 @@ The figures are given in the following table (run Y), in fF,
 with the ratio that the rows clock_ratio_max_ and clock_ratio_min_ bind to
 0.733 to 1.00.
 
-=========  =========================  =========================  =========================  =========================
-State      xor2 tt: C_P / C_N, ratio  xor2 ss: C_P / C_N, ratio  xnor2 tt: C_P / C_N, ratio xnor2 ss: C_P / C_N, ratio
-=========  =========================  =========================  =========================  =========================
-A0 B0      30.57 / 30.67, 0.997       28.84 / 29.24, 0.986       31.17 / 31.39, 0.993       29.30 / 29.78, 0.984
-A0 B1      29.58 / 32.48, 0.911       28.02 / 30.86, 0.908       29.56 / 33.14, 0.892       27.90 / 31.48, 0.886
-A1 B0      28.14 / 33.42, 0.842       26.73 / 31.77, 0.841       28.44 / 33.97, 0.837       26.93 / 32.27, 0.834
-A1 B1      26.06 / 35.26, 0.739       24.88 / 33.73, 0.737       25.78 / 34.67, 0.743       24.61 / 33.03, 0.745
-spread     4.51 / 4.59                3.96 / 4.49                5.40 / 3.29                4.70 / 3.25
-=========  =========================  =========================  =========================  =========================
+======  =========================  =========================  ==========================  ==========================
+State   xor2 tt: C_P / C_N, ratio  xor2 ss: C_P / C_N, ratio  xnor2 tt: C_P / C_N, ratio  xnor2 ss: C_P / C_N, ratio
+======  =========================  =========================  ==========================  ==========================
+A0 B0   30.57 / 30.67, 0.997       28.84 / 29.24, 0.986       31.17 / 31.39, 0.993        29.30 / 29.78, 0.984
+A0 B1   29.58 / 32.48, 0.911       28.02 / 30.86, 0.908       29.56 / 33.14, 0.892        27.90 / 31.48, 0.886
+A1 B0   28.14 / 33.42, 0.842       26.73 / 31.77, 0.841       28.44 / 33.97, 0.837        26.93 / 32.27, 0.834
+A1 B1   26.06 / 35.26, 0.739       24.88 / 33.73, 0.737       25.78 / 34.67, 0.743        24.61 / 33.03, 0.745
+spread  4.51 / 4.59                3.96 / 4.49                5.40 / 3.29                 4.70 / 3.25
+======  =========================  =========================  ==========================  ==========================
 
 C_P falls and C_N rises with each input taken high, so both inputs high
 give the lowest ratio and both low the highest. The band holds with 0.004
@@ -811,7 +819,8 @@ ratio from 0.816 to 0.899.
 =======
 
 The figures above come from the runs in the following table. Runs C to N
-were made on the 42-site drawing of aqs_inv_1, runs E to T on the 15-site one.
+were made on the 42-site drawing of aqs_inv_1, runs E to T on the 15-site one,
+and runs U to Z for the XOR2 cells.
 
 =====  ==========================================================================
 Run    What was run
@@ -864,7 +873,7 @@ U      .venv/bin/python bench/scale.py signoff/aqs.toml CELL --points
        bench/forms/FORM.py --drawn --clockload --stage-nets NETS, once for
        each XOR2 and XNOR2 form of bench/forms (the two-stage XOR2 also with
        the review's point, aqs_xor2_1_two_stage_resized.toml), with the benches
-       and generator of the commit that adds the XOR2 cells. Every point on
+       and generator of commit de2ce99. Every point on
        the schematic through the transfer curves, balance, wired balance and
        clock-load benches at both corners; per-arc figures from each point's
        bench.log, the tables scale.csv, not committed.
@@ -873,10 +882,18 @@ V      The same sweep with --extracted on the grids
        aqs_xor2_1_extracted.toml and aqs_xnor2_1_inverted_extracted.toml,
        and on aqs_xor2_1_capacitors.toml with the sizes of run Z: each point
        drawn and extracted in a copy of the project.
+Y      .ci/run on a clean clone of commit de2ce99 with an empty HOME, on two
+       cores (taskset -c 0,1), 1749 s: make test with the block, then signoff
+       run on both configurations (aqs SIGNOFF OPEN with only pending rows
+       open, routed passing). Figures from the command logs under
+       build/signoff/aqs/spec, report.json and build/block/report.txt and
+       timing.rpt. The same benches in a signoff run on the working tree
+       before that commit gave the same figures.
 Z      Probes of the extracted cells, whose scripts and decks are not kept:
-       eight variants of aqs_xor2_1 (the NAND2 nfets, XP2N, the OAI21 nfets
-       and XD11), each drawn and extracted with bench/scale.py's draw step
-       and run through the transfer bench with its chains at ss, the balance
-       bench at tt and the wired balance bench at ss; and an operating point
-       of aqs_xnor2_1 in its four input states at tt, loaded by aqs_inv_1.
+       eleven variants of aqs_xor2_1 (the NAND2 nfets, XP2N, the OAI21 nfets,
+       XD11 and XD21), each drawn and extracted with bench/scale.py's draw
+       step and run through the transfer bench with its chains at ss, the
+       last five also through the balance bench at tt and the wired balance
+       bench at ss; and an operating point of aqs_xnor2_1 in four input
+       states at tt, one of them loaded by aqs_inv_1.
 =====  ==========================================================================
