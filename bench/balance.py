@@ -25,7 +25,7 @@ WIRE_MAX_F     = 1e-12
 MAX_STEP_S     = (20e-12, 0.5e-9)
 STEPS_IN_WINDOW = 2000
 
-# Arcs of a cell of more than one input pass two stages at most, each within
+# Arcs of a cell of more than one input pass up to three stages, each within
 # 10 ns at ss with the wire, so their window is longer.
 ARC_WINDOW_S   = 60e-9
 DRIVER_CELL    = "aqs_inv_1"

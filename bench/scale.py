@@ -244,10 +244,6 @@ def draw(cell, schematic_text, folder, layout=None, extract=True):
     return netlist, width // 460
 
 
-def extract(cell, schematic_text, folder, layout=None):
-    return draw(cell, schematic_text, folder, layout)
-
-
 def plan(cell, extracted, clockload):
     """Runs and bounds of a cell: those of an inverter, or of a cell of more than one input."""
     multi = len(gate.read_function(cell).inputs) > 1
@@ -273,7 +269,7 @@ def sweep(config_path, cell, schematic, points, out, jobs, extracted, layout=Non
         text = resize(base, points[number])
         if extracted:
             try:
-                return extract(cell, text, folder, layout)
+                return draw(cell, text, folder, layout)
             except ScaleError as error:
                 # a point the generator cannot draw has no netlist to simulate, and misses
                 return None, str(error).rsplit("error: ", 1)[-1]

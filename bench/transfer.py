@@ -23,7 +23,7 @@ READ_AFTER_S = {"10ns": 10e-9, "50ns": 50e-9}
 JUDGED_SHARE = 0.9
 CHAIN_MAX_STEP_S = 20e-12
 
-# The chains of a cell of more than one input hold 48 stages, so they step
+# The chains of a cell of more than one input hold 48 cells, so they step
 # coarser; the levels are read after tens of nanoseconds of settling.
 ARC_CHAIN_MAX_STEP_S = 0.1e-9
 CHAIN_BUDGET = 200000
@@ -225,11 +225,16 @@ def chain_figures(levels, vdd):
     return figures
 
 
-def step_slack(levels, low, high):
-    """Least distance (V) by which the judged outputs lie beyond the stated levels."""
+def step_slack(levels, low, high, heading=None):
+    """Least distance (V) by which the judged outputs lie beyond the stated levels.
+
+    heading gives for each level whether its stage heads high; by default the
+    inverter chain's names tell it.
+    """
     if not levels:
         raise ValueError("no chain level to judge")
-    return min(value - high if heads_high(name) else low - value for name, value in levels.items())
+    heads = heading.__getitem__ if heading is not None else heads_high
+    return min(value - high if heads(name) else low - value for name, value in levels.items())
 
 
 #------------------------------------------------------------------------------
@@ -315,13 +320,6 @@ def arc_chain_deck(cell, ports, function, environment, netlist, low, high, reads
     return "\n".join(lines) + "\n", names, stop
 
 
-def arc_step_slack(levels, heading, low, high):
-    """Least distance (V) by which the judged outputs lie beyond the stated level each heads for."""
-    if not levels:
-        raise ValueError("no chain level to judge")
-    return min(value - high if heading[name] else low - value for name, value in levels.items())
-
-
 def worst_arc(margins):
     """Name of the least margin of {arc: margin}; the first wins a tie."""
     if not margins:
@@ -383,7 +381,7 @@ def run_arcs(cell, function, stated_config, chains=True):
     for key, value in chain.items():
         figures[f"{key}_share"] = value / vdd
     judged = {key: value for key, value in chain.items() if key.endswith("_judged")}
-    figures["step_slack_mv"] = arc_step_slack(judged, heading, low, high) * 1e3
+    figures["step_slack_mv"] = step_slack(judged, low, high, heading) * 1e3
     benchlib.print_figures(figures)
 
 

@@ -704,17 +704,16 @@ balance kept (run Z, design review X8).
 layout/aqs_xor2_1.py and layout/aqs_xnor2_1.py describe each cell to the stage
 generator as its three stages and the capacitor pair of each clock. The
 generator places the stages from left to right, with the A and B contacts at
-the left and the output at the inverter, and joins three nets of the first
-two stages on met2, over the first 7.7 um, where the gate contact row is
-taken. aqs_xor2_1
-is 43 sites (19.78 um by 2.72 um, 53.80 um2) and aqs_xnor2_1 42 sites
-(19.32 um, 52.55 um2), 6.1 and 6.0 times the 8.76 um2 of
+the left and the output at the inverter, and joins three nets of the first two
+stages on met2, over the first 7.7 um, where the gate contact row is taken.
+aqs_xor2_1 is 43 sites (19.78 um by 2.72 um, 53.80 um2) and aqs_xnor2_1 42
+sites (19.32 um, 52.55 um2), 6.1 and 6.0 times the 8.76 um2 of
 sky130_fd_sc_hd__xor2_1 and sky130_fd_sc_hd__xnor2_1. The compensation
 capacitors take the last 6.86 um and 6.84 um of the two cells (their poly,
-read from the GDS), about 15 sites each. The XOR2 capacitors were set one site
-wider than the least that meets the band, to keep 0.003 of it on either side
-instead of 0.001 (run V, bench/forms/aqs_xor2_1_capacitors.toml). Figures
-aqs_xor2_1.area_um2 and aqs_xnor2_1.area_um2 of run Y.
+read from the GDS of run Y), about 15 sites each. The XOR2 capacitors were set
+one site wider than the least that meets the band, to keep 0.003 of it on
+either side instead of 0.001 (run V, bench/forms/aqs_xor2_1_capacitors.toml).
+Figures aqs_xor2_1.area_um2 and aqs_xnor2_1.area_um2 of run Y.
 
 8.5 XOR3 estimate
 -----------------
@@ -724,10 +723,9 @@ and then X = M ^ C, four stages at the sizes of aqs_xnor2_1
 (bench/forms/aqs_xor3_1_estimate.spice, with each capacitor twice as long as
 in aqs_xnor2_1). The stage generator cannot route it, because no met2 row is
 free to join the third stage's output K, and its devices and capacitors alone
-span 67 sites before any routing (a call of the generator's placement step,
-not kept). Two aqs_xnor2_1 side by side are 84 sites. XOR3 and XNOR3 are
-therefore past 56 sites in a single row, and wait for the double-height frame
-of architecture 2.8.
+span 67 sites before any routing (run Z). Two aqs_xnor2_1 side by side are 84
+sites. XOR3 and XNOR3 are therefore past 56 sites in a single row, and wait
+for the double-height frame of architecture 2.8.
 
 8.6 Transfer and stated swing
 -----------------------------
@@ -871,7 +869,9 @@ T      bench/kit_inv.py signoff/aqs.toml aqs_inv_1 at tt_025C_1v80 and
 U      .venv/bin/python bench/scale.py signoff/aqs.toml CELL --points
        bench/forms/FORM.toml --schematic bench/forms/FORM.spice --layout
        bench/forms/FORM.py --drawn --clockload --stage-nets NETS, once for
-       each XOR2 and XNOR2 form of bench/forms (the two-stage XOR2 also with
+       each XOR2 and XNOR2 form of bench/forms (the forms with an inverter
+       stage drawn by the cells' own descriptions, layout/CELL.py, which
+       --layout gives by default; the two-stage XOR2 also with
        the review's point, aqs_xor2_1_two_stage_resized.toml), with the benches
        and generator of commit de2ce99. Every point on
        the schematic through the transfer curves, balance, wired balance and
@@ -894,6 +894,8 @@ Z      Probes of the extracted cells, whose scripts and decks are not kept:
        XD11 and XD21), each drawn and extracted with bench/scale.py's draw
        step and run through the transfer bench with its chains at ss, the
        last five also through the balance bench at tt and the wired balance
-       bench at ss; and an operating point of aqs_xnor2_1 in four input
-       states at tt, one of them loaded by aqs_inv_1.
+       bench at ss; an operating point of aqs_xnor2_1 in four input states
+       at tt, one of them loaded by aqs_inv_1; and the placement step of the
+       stage generator, called alone on bench/forms/aqs_xor3_1_estimate.spice,
+       for the span of its devices and capacitors before routing.
 =====  ==========================================================================

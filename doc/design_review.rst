@@ -734,8 +734,8 @@ and sizing it at its least scale. Each is listed with its failing case.
 ==============================
 
 The findings below were made while sizing, drawing and measuring aqs_xor2_1
-and aqs_xnor2_1, and in the design review of each change of form (X2 to X6
-for the XOR2, X10 to X14 for the XNOR2). Review figures come from its own decks on
+and aqs_xnor2_1, and in the design review of each change of form (X2 to X6 for
+the XOR2, X10 to X14 for the XNOR2). Review figures come from its own decks on
 the schematics with the kit's combined models and are not kept in the
 repository; project figures come from the runs of the datasheet (section 9
 there).
@@ -790,8 +790,9 @@ there).
        stage's output, and the devices with doubled capacitors alone span
        67 sites. XOR3 and XNOR3 need the double-height frame of
        architecture 2.8.
-     - datasheet, section 8.5; plan:cell:aqs_xor3_1 and
-       plan:cell:aqs_xnor3_1.
+     - run Z and the generator's refusal of
+       bench/forms/aqs_xor3_1_estimate.py (datasheet, section 8.5);
+       plan:cell:aqs_xor3_1 and plan:cell:aqs_xnor3_1.
    * - X5
      - The OAI21 pull-down of the first XNOR2, split into [A, N] and
        [B, N], lost margin and balance against the merged (A or B) then N.

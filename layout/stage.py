@@ -1227,8 +1227,8 @@ def jump_via(plan, net, run):
 # met2 rows of a jump, the gate contact row first and then outwards
 JUMP_TRACKS = (TRACK_GATE, 4, 2, 5, 1, 6)
 
-# met2 rows tried together for the jumps of a cell, at most this many sets
-JUMP_TRIES = 400
+# met2 rows tried for the jumps of a cell, at most this many in all
+JUMP_TRIES = 2000
 
 
 def jump_vias(plan, net, runs):
@@ -1271,18 +1271,30 @@ def connect(plan, terminals, signals, least):
     order = [net for net in sorted(runs, key=lambda net: (max(terminals[net]) - min(terminals[net]), net))
              if len(runs[net]) > 1]
     vias = {net: jump_vias(plan, net, runs[net]) for net in order}
-    failure = None
-    for tracks in itertools.islice(itertools.product(JUMP_TRACKS, repeat=len(order)), JUMP_TRIES):
-        metal2, jumps = list(plan.metal2.items), list(plan.jumps)
-        try:
-            for net, track in zip(order, tracks):
+    failures, tried = [], [0]
+
+    # rows in order for each net, the next net only on a row that fits, back a net where none does
+    def join(index):
+        if index == len(order):
+            return True
+        net = order[index]
+        for track in JUMP_TRACKS:
+            if tried[0] == JUMP_TRIES:
+                return False
+            tried[0] += 1
+            metal2, jumps = list(plan.metal2.items), list(plan.jumps)
+            try:
                 jump(plan, net, vias[net], (track,))
-            return pins
-        except PlanError as error:
-            failure = failure or error
+            except PlanError as error:
+                failures.append(error)
+                continue
+            if join(index + 1):
+                return True
             plan.metal2.items[:], plan.jumps[:] = metal2, jumps
-    if failure:
-        raise failure
+        return False
+
+    if not join(0):
+        raise failures[0]
     return pins
 
 

@@ -182,9 +182,9 @@ def test_least_margin_in_both_orders(margins, expected):
 def test_step_slack_by_heading():
     levels = {"up_stage1_judged": 0.65, "down_stage1_judged": 0.32}
     heading = {"up_stage1_judged": True, "down_stage1_judged": False}
-    assert transfer.arc_step_slack(levels, heading, 0.4, 0.6) == pytest.approx(0.05)
+    assert transfer.step_slack(levels, 0.4, 0.6, heading) == pytest.approx(0.05)
     heading = {"up_stage1_judged": False, "down_stage1_judged": False}
-    assert transfer.arc_step_slack(levels, heading, 0.4, 0.6) == pytest.approx(-0.25)
+    assert transfer.step_slack(levels, 0.4, 0.6, heading) == pytest.approx(-0.25)
 
 
 #------------------------------------------------------------------------------
