@@ -395,8 +395,9 @@ f(H)) rather than C VDD^2. In DC mode the static current between the stated
 levels outweighs it: 1.29 uW at tt is 129 fJ over one 100 ns logic step.
 ACLKN sits at 0 V and delivers no energy, so its entries are zero. The Verilog
 model cells/aqs_inv_1.v takes (A => Y) = (3.767, 1.987) ns, the slower
-corner's delays at the first slew and the load of four inputs, so that a
-gate-level simulation is no faster than the cell.
+corner's delays at the first slew and the load of four inputs. At ss the cell
+is slower than these delays, from rest and one logic step after a switch
+(section 4.4, run AA).
 
 4.3 Checks of the figures
 -------------------------
@@ -436,9 +437,8 @@ aqs_inv_1, each loaded by the next, with the first input slew that ngspice
 gave. ngspice ran the same chain from rest and with the measured edge 100 ns
 after a first one, when every node has left its level at rest but not yet
 reached it again. The totals are given in the following table (run M). The
-study was not repeated at 15 sites; the balance bench from rest gives about
-the same ratio to the tables at both scales (1.6 to 2.2 times at 42 sites,
-1.7 to 2.2 at 15; section 4.3).
+balance bench from rest gives about the same ratio to the tables at both
+scales (1.6 to 2.2 times at 42 sites, 1.7 to 2.2 at 15; section 4.3).
 
 =======================  ==========  ============  ======  ===============  ======
 Corner, chain input      OpenSTA     from rest     error   after one step   error
@@ -451,10 +451,13 @@ ss, falling (ns)         20.75       34.49         -40%    22.41            -7%
 
 In that chain the nodes at rest sat near the rails (0.02 to 0.04 and 0.90 to
 0.94 of VDD at tt); one step after a switch they sat at 0.23 and 0.72 of VDD,
-still beyond the stated levels. A timing tool with these tables is therefore
-optimistic, by about a tenth for logic that switches every step and by more
-than a third for a path that has rested. The first stage is the furthest off,
-because the tables start at the stated levels.
+still beyond the stated levels. With the tables of the 42-site cell a timing
+tool was therefore optimistic, by about a tenth for logic that switches every
+step and by more than a third for a path that has rested. At 15 sites the
+tables fall short one step after a switch too, by more than the 5% that
+signoff's arcs check allows a Liberty delay, and further from rest (run AA,
+plan:miss:rested_delay). The first stage is the furthest off, because the
+tables start at the stated levels.
 
 5. Diode Comparison
 ===================
@@ -694,9 +697,10 @@ aqs_xnor2_1 has two N pfets (XP2N and XP2M) in its AOI21 pull-up and one N
 nfet, and aqs_xor2_1 has one N pfet and two N nfets (XN2N and XN2M) in its
 OAI21 pull-down. The sizes are the least of the extracted sweeps of run V at
 which margin, balance, stage delay and clock load hold. In aqs_xor2_1 the
-NAND2 then took nfets of 0.655 um and a third D1 finger, so that a chain of
-six cells through three stages settles within the logic step at ss with the
-balance kept (run Z, design review X8).
+NAND2 then took nfets of 0.655 um and a third D1 finger, so that the
+transfer bench's chain of six cells through three stages, its sixth cell
+unloaded, settles within the logic step at ss with the balance kept (run Z,
+design review X8). Loaded, it fails (section 8.6).
 
 8.4 Layout and area
 -------------------
@@ -731,7 +735,9 @@ for the double-height frame of architecture 2.8.
 -----------------------------
 
 The transfer bench sweeps each input with the other held at L or H, one DC
-curve per arc, and drives a chain of six cells of each arc between L and H.
+curve per arc, and drives a chain of six cells of each arc between L and H:
+the first input steps in 0.1 ns, the other inputs are held at L or H, and the
+sixth cell is unloaded.
 The margins of each arc on the extracted cells are given in the following
 table (run Y), with the worst arc's margin and the chains' slack at the
 90 ns read, both bound at 50 mV and 0 mV by the rows stated_margin_ and
@@ -744,23 +750,30 @@ margin, A with B at L           104.8          133.7          107.8          115
 margin, A with B at H           123.4          162.2          111.4          116.0
 margin, B with A at L           104.8          133.7          111.4          116.0
 margin, B with A at H           123.4          162.2          107.8          115.6
-chains of six, slack at 90 ns   104.8          13.0           107.8          63.9
+chains of six, sixth unloaded   104.8          13.0           107.8          63.9
 ==============================  =============  =============  =============  =============
 
-The chains of six through the arcs of three stages at ss are the tightest
-figure of both cells: 18 stages settle within 90 ns with 13.0 mV to spare in
-aqs_xor2_1 (design review, X8).
+The chains through the arcs of three stages at ss are the tightest figure of
+both cells, and hold only as the bench runs them. With its sixth cell loaded
+by a seventh, the aqs_xor2_1 chain through three stages fails at ss: its sixth
+output has not reached H 90 ns after the step. A chain of six of either cell
+through three stages started from rest, its other inputs driven by aqs_inv_1
+and its sixth cell loaded by a seventh, does not settle within the logic step
+at ss (run AA).
 
 8.7 Balance and delay
 ---------------------
 
-The balance bench drives each arc from aqs_inv_1 and loads the output with
-four aqs_inv_1 inputs, for each state of the other input, with the delay
-taken at the middle of the stated swing. The figures per arc are given in
-the following table (run Y), rise and fall in ns, with the stages that the
-arc passes. The balance row binds the worst arc at tt (at most 10%), and
-the stage rows bind the slowest arc per stage passed, at most 10 ns, with
-and without 5 fF of wire.
+The balance bench drives each arc from aqs_inv_1, whose input steps between
+the rails, and loads the output with four aqs_inv_1 inputs, for each state of
+the other input. A second aqs_inv_1 holds the other input, its own input at
+rest at a rail. The delay is taken at the middle of the stated swing. With the
+other input held at exactly L or H instead, as the logic check holds it, some
+arcs of both cells miss 10% of balance at tt by far (run AA). The figures per
+arc are given in the following table (run Y), rise and fall in ns, with the
+stages that the arc passes. The balance row binds the worst arc at tt (at most
+10%), and the stage rows bind the slowest arc per stage passed, at most 10 ns,
+with and without 5 fF of wire.
 
 ========================  ======  =============  ========  =============  ===============
 Arc                       Stages  tt rise/fall   Balance   ss rise/fall   ss, 5 fF wire
@@ -818,7 +831,7 @@ ratio from 0.816 to 0.899.
 
 The figures above come from the runs in the following table. Runs C to N
 were made on the 42-site drawing of aqs_inv_1, runs E to T on the 15-site one,
-and runs U to Z for the XOR2 cells.
+and runs U to AA for the XOR2 cells.
 
 =====  ==========================================================================
 Run    What was run
@@ -898,4 +911,16 @@ Z      Probes of the extracted cells, whose scripts and decks are not kept:
        at tt, one of them loaded by aqs_inv_1; and the placement step of the
        stage generator, called alone on bench/forms/aqs_xor3_1_estimate.spice,
        for the span of its devices and capacitors before routing.
+AA     Probes of the extracted cells of commit 8f68e69, whose scripts and
+       decks are not kept: the transfer bench of aqs_xor2_1 at ss with each
+       chain's sixth cell loaded by a seventh on the same pin; chains of six
+       of both XOR2 cells from rest at ss, every input from aqs_inv_1 whose
+       own input sits at a rail, the sixth cell loaded by a seventh, by one
+       or by four aqs_inv_1; the transfer bench of every cell and the
+       clock-load bench of both XOR2 cells at tt, 1.8 V, 100 C, and the
+       clock-load bench at ff, 1.95 V, 25 C and 100 C; an operating point of every cell in each input state at tt,
+       100 C, its inputs from aqs_inv_1 at rest; the balance bench at tt with
+       the other input held by a source at L or H; aqs_inv_1 driven by
+       aqs_inv_1 and loaded by four, its driver's input stepped between the
+       rails every 100 ns, at tt and ss.
 =====  ==========================================================================

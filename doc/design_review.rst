@@ -832,12 +832,13 @@ there).
        stage met 10 ns with the wire.
      - medium
      - The NAND2 nfets at 0.655 um and a third D1 finger on N speed the
-       stage that the three-stage arcs add: +13.0 mV with 9.44% of balance.
+       stage that the three-stage arcs add: +13.0 mV with 9.44% of balance,
+       the sixth cell unloaded; loaded, the chain still fails at ss.
        Wider NAND2 nfets alone reached -4.4 mV; with XP2N widened as well the
        chain passed but the three-stage arcs lost balance (21.5%). The chain
        of six is kept for every arc.
      - run Z (eleven variants); transfer_aqs_xor2_1 and the row
-       step_levels_aqs_xor2_1 in run Y.
+       step_levels_aqs_xor2_1 in run Y; plan:miss:loaded_chain.
    * - X9
      - An extracted sweep stopped at the first point that the generator
        could not draw, and lost the points already run.

@@ -50,9 +50,11 @@ y = 1.305 um to 2.91 um, no taps (the row's sky130_fd_sc_hd__tapvpwrvgnd_1 ties
 VPB and VNB), and ACLKP and ACLKN on vertical met2 tracks. Each cell carries its
 own compensation capacitors from ACLKP and ACLKN to VGND and VPWR, so that the
 clock capacitance ratio C_P / C_N stays within 0.733 to 1.00 in every input
-state. Each cell is drawn at its least scale: its devices are the fewest whole
-fingers at which its margins, balance, delays and clock load hold on the
-extracted cell (doc/datasheet.rst, section 3.5).
+state at the two signed corners, both at 25 C; with both inputs low the XOR2
+cells leave the band at 100 C and at the planned fast corner. Each cell is
+drawn at its least scale: its devices are the fewest whole fingers at which its
+margins, balance, delays and clock load hold on the extracted cell
+(doc/datasheet.rst, section 3.5).
 The cells, benches and faults of the specification that are not built yet stand
 in signoff/pending.
 
@@ -78,9 +80,13 @@ the plain and balanced XOR2 forms are beyond the generator so far
 ## Stated swing and Liberty
 
 Library cells are reduced-swing gates. Every input is driven at the stated
-levels L and H and every output reaches beyond them within the logic step, so
-any output can drive any input of the library. The levels are shares of VDD,
-set in signoff/aqs.toml as `levels` with the logic step `step_ns`.
+levels L and H. At the two signed corners, both at 25 C, every output reaches
+beyond them within the logic step, so any output can drive any input of the
+library. At tt, 100 C the stated swing fails: with its inputs at exactly L and
+H, each cell gives an output on the wrong side of the stated level in some
+state, though cells driven by library cells still switch each other there. The
+levels are shares of VDD, set in signoff/aqs.toml as `levels` with the logic
+step `step_ns`.
 
 | Figure         | Value               |
 |----------------|---------------------|
