@@ -915,12 +915,12 @@ AA     Probes of the extracted cells of commit 8f68e69, whose scripts and
        decks are not kept: the transfer bench of aqs_xor2_1 at ss with each
        chain's sixth cell loaded by a seventh on the same pin; chains of six
        of both XOR2 cells from rest at ss, every input from aqs_inv_1 whose
-       own input sits at a rail, the sixth cell loaded by a seventh, by one
-       or by four aqs_inv_1; the transfer bench of every cell and the
-       clock-load bench of both XOR2 cells at tt, 1.8 V, 100 C, and the
-       clock-load bench at ff, 1.95 V, 25 C and 100 C; an operating point of every cell in each input state at tt,
-       100 C, its inputs from aqs_inv_1 at rest; the balance bench at tt with
-       the other input held by a source at L or H; aqs_inv_1 driven by
-       aqs_inv_1 and loaded by four, its driver's input stepped between the
-       rails every 100 ns, at tt and ss.
+       own input sits at a rail, the sixth cell loaded by a seventh, by one or
+       by four aqs_inv_1; the transfer bench of every cell and the clock-load
+       bench of both XOR2 cells at tt, 1.8 V, 100 C, and the clock-load bench
+       at ff, 1.95 V, 25 C and 100 C; an operating point of every cell in each
+       input state at tt, 100 C, its inputs from aqs_inv_1 at rest; the
+       balance bench at tt with the other input held by a source at L or H;
+       aqs_inv_1 driven by aqs_inv_1 and loaded by four, its driver's input
+       stepped between the rails every 100 ns, at tt and ss.
 =====  ==========================================================================
